@@ -1,0 +1,155 @@
+.. ===========================================================================
+..  design_review.rst      Findings of the plan review and their coverage
+.. ===========================================================================
+
+=============
+Design review
+=============
+
+1. Findings
+===========
+
+The plan of the regulator was reviewed before design work, and each finding
+changed the plan. The table below gives, for every finding, the case that
+fails, its severity, the fix, and the test or run that covers it. A finding
+whose part is not built yet names the step of the order of work that adds its
+coverage and is marked open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 28 28
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R1
+     - A 10 uA to 1 mA step in 100 ns dips VOUT 110 mV to 157 mV, because the
+       static tail moves the pass gate only about 28 mV in the first 20 ns.
+     - high
+     - ``gate_boost`` pulls the pass gate down while VOUT falls, sized with a
+       time-domain model at every corner.
+     - Open, step 3: undershoot row and the model against load_step at tt_27
+       and ss_0.
+   * - R2
+     - With the SRAM idle the pass device carries about 2 uA, the second pole
+       falls below the unity-gain frequency and the margin is near 0 degrees.
+     - high
+     - The 90 kOhm divider is the minimum load, and phase_margin also runs at
+       no external load.
+     - Open, step 2: phase_margin at 0, 10 uA and 1 mA, and an stb case in
+       retention.
+   * - R3
+     - Iq reaches 42 uA to 58 uA at ff_85, 1.32 V and 1 mA once the sense
+       branch and corner scaling are counted.
+     - high
+     - The budget is kept per corner with the sense branch as its own line and
+       a sense-to-tail gain of at least 3.
+     - Open, step 2: iq row and the tool's estimate against dc at ff_85.
+   * - R4
+     - Halving Cc costs only 11 to 12 degrees at light load, so cc_half may
+       not fail.
+     - medium
+     - Cc is kept at the low end of the band where Cc/2 falls below 45 degrees,
+       or the fault is listed as a miss.
+     - Open, step 2 and step 6: the Cc/2 prediction and the cc_half fault.
+   * - R5
+     - The divider tap adds a pole near 20 MHz to 30 MHz at ff_85 and 10 uA,
+       leaving 39 to 44 degrees.
+     - high
+     - A smaller divider, the tap node in the loop model, and a feed-forward
+       capacitor where needed.
+     - Open, step 2 and step 5: phase_margin row and the predicted poles
+       against the probe's fit.
+   * - R6
+     - At ss_0, 1.08 V and 1 mA the pass gate can reach only 0.4 V to 0.45 V,
+       so 100 um to 120 um gives a margin near 1.
+     - medium
+     - The pass width is sized with the gate at that level, with a margin of
+       1.5 to 2.
+     - Open, step 2 and step 6: vreg at ss_0, 1.08 V and 1 mA, and the
+       pass_quarter fault.
+   * - R7
+     - CI needs about 210 CPU-minutes with the full array in every enable run.
+     - high
+     - The enable bench uses an SRAM rail model, compared once with the full
+       array.
+     - ``doc/ci_time.rst`` keeps the measured times. Open, step 3: the rail
+       model against the full array.
+   * - R8
+     - The input pair's source sits at 0.35 V to 0.45 V, past a VSB grid that
+       ends at 0.3 V.
+     - low
+     - NMOS tables run VSB from 0 V to 0.6 V, and a lookup outside the grid
+       raises.
+     - Covered: the table tests look up just past each edge of every axis, and
+       each must raise.
+   * - R9
+     - With M15's source at I RB the 4:1 loop settles about 16% below the
+       lecture's current.
+     - low
+     - RB is set from the loop solved on the tables with the body effect, and
+       the lecture's value is printed beside it.
+     - Covered in part: the sizing prints both gm13 values and the seed
+       current. Open, step 2: the tool's gm13 against the bias bench at tt_27.
+   * - R10
+     - Leakage can lift a bias without its start-up branch out of the zero
+       state within 0.1 us to 30 us.
+     - low
+     - Start-up is reached only within 5% of the settled current at a fixed
+       time after EN or after the supply ramp.
+     - Open, step 6: startup_ramp and startup_toggle with the no_startup
+       fault.
+   * - R11
+     - After a load release the gate pull-down fires again and holds VOUT
+       above the band.
+     - high
+     - The boost acts only while the divider tap is below VREF, and load_step
+       applies the release edge.
+     - Open, step 3: undershoot row and the project's release row.
+   * - R12
+     - A rest transconductance of the pull-down adds a capacitance beside Cc
+       and masks cc_half.
+     - medium
+     - G tau stays below 0.1 Cc, the detector bias is budgeted, and an stb case
+       runs with the boost output opened.
+     - Open, step 3 and step 6: the cc_half fault and the stb case.
+   * - R13
+     - A start-up deadline of 1 us passes a bias that makes the settle row
+       fail at ss_0.
+     - medium
+     - The deadline after EN is 0.5 us, and no_startup has a second entry for
+       startup_ramp.
+     - Open, step 6: startup rows and both no_startup entries.
+
+2. Cases of the second plan review
+==================================
+
+Two cases were raised by a second reading of the plan and the specification.
+Both hold for the plan as written, and both concern parts that are not built
+yet, so each stands in ``signoff/pending`` under its own key.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 40 14
+
+   * - Case
+     - Failing case
+     - Rule for the part
+     - State
+   * - S1
+     - A regulator that does not regulate in retention still passes readback,
+       because VOUT decays through the divider for only about 1 us of hold and
+       the cells keep their data at 0.36 V.
+     - The retention bench holds retention for at least 5 us and counts the
+       bits only if VOUT settles and stays within 3% of 0.675 V.
+     - not built yet (``brief:case:retention_hold``)
+   * - S2
+     - The stb bench runs only in active mode with CL alone on VOUT. In
+       retention gm1 falls by about 25% and the array adds about 2 pF, which
+       takes 50 degrees to about 41.
+     - stb runs at VREF 0.6 V and 0.45 V, each with and without the array's
+       rail capacitance, each held to 45 degrees, and the tool chooses Cc over
+       all four.
+     - not built yet (``brief:case:stb_retention_array``)

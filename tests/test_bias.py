@@ -1,0 +1,87 @@
+# ===========================================================================
+#  test_bias.py           Constant-gm equation and loop solution
+# ===========================================================================
+
+import math
+from pathlib import Path
+
+import pytest
+
+from nahwake import bias, tables
+
+ROOT = Path(__file__).resolve().parents[1]
+TABLES = ROOT / "build" / "tables"
+
+
+# ---------------------------------------------------------------------------
+#  Lecture equation
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("w13, w15", [(1.0, 4.0), (4.0, 16.0)])
+def test_ratio_of_four_gives_one_over_rb(w13, w15):
+    rb = 50e3
+    assert bias.gm13_formula(w13 / 2.0, w15 / 2.0, rb) == pytest.approx(1.0 / rb, rel=1e-12)
+
+
+def test_ratio_of_nine_by_hand():
+    # 2 (1 - 1/3) / 30 kOhm = 44.44 uS
+    assert bias.gm13_formula(1.0, 9.0, 30e3) == pytest.approx(44.444e-6, rel=1e-4)
+
+
+def test_ratio_of_one_gives_zero():
+    assert bias.gm13_formula(2.0, 2.0, 50e3) == 0.0
+
+
+def test_inverted_ratio_is_rejected():
+    assert bias.gm13_formula(1.0, 4.0, 50e3) > 0
+    with pytest.raises(bias.BiasError, match="smaller than"):
+        bias.gm13_formula(4.0, 1.0, 50e3)
+
+
+@pytest.mark.parametrize("wl13, wl15, rb", [(0.0, 4.0, 1e3), (1.0, -4.0, 1e3), (1.0, 4.0, 0.0)])
+def test_non_positive_inputs_are_rejected(wl13, wl15, rb):
+    with pytest.raises(bias.BiasError):
+        bias.gm13_formula(wl13, wl15, rb)
+
+
+# ---------------------------------------------------------------------------
+#  Loop on the tables
+# ---------------------------------------------------------------------------
+
+def tt_devices(gm_id, l_um=4.0, current=2e-6):
+    if not (TABLES / "nmos_tt_27.npz").is_file():
+        pytest.fail("build/tables is missing: run make tables first")
+    nmos = tables.load(TABLES, "nmos", "tt_27")
+    pmos = tables.load(TABLES, "pmos", "tt_27")
+    w13, _ = bias.width_for_gm_id(nmos, l_um, gm_id, current)
+    wp, _ = bias.width_for_gm_id(pmos, 2.0, 8.0, current)
+    return (bias.Device(pmos, wp, 2.0), bias.Device(pmos, wp, 2.0),
+            bias.Device(nmos, w13, l_um), bias.Device(nmos, 4 * w13, l_um))
+
+
+def test_strong_inversion_loop_meets_formula():
+    # gm/ID of 4 per volt at L = 4 um puts M13 deep in strong inversion, and
+    # without the body effect the loop must give gm13 RB close to 1.
+    devices = tt_devices(gm_id=4.0)
+    current = 2e-6
+    rb = bias.rb_for_current(current, 1.2, devices, body_effect=False)
+    vgs13 = bias.branch_state(current, 1.2, *devices, body_effect=False)[2]
+    gm13 = devices[2].gm(vgs13, vgs13)
+    assert gm13 * rb == pytest.approx(1.0, abs=0.12)
+
+
+def test_body_effect_lowers_current():
+    devices = tt_devices(gm_id=9.0)
+    current = 2e-6
+    vgs13 = bias.branch_state(current, 1.2, *devices)[2]
+    rb_seed = 1.0 / devices[2].gm(vgs13, vgs13)
+    with_body = bias.current_for_rb(rb_seed, 1.2, devices, current)
+    without_body = bias.current_for_rb(rb_seed, 1.2, devices, current, body_effect=False)
+    assert with_body < without_body
+    assert 0.7 * current < with_body < current
+
+
+def test_loop_solution_round_trip():
+    devices = tt_devices(gm_id=9.0)
+    rb = bias.rb_for_current(2e-6, 1.2, devices)
+    assert bias.current_for_rb(rb, 1.2, devices, 2e-6) == pytest.approx(2e-6, rel=1e-4)

@@ -1,0 +1,44 @@
+# nahwake-sizer
+
+nahwake-sizer is a sizing tool for the supply side of a duty-cycled sensor node on IHP SG13G2. It turns the equations of *Biasing, References and Regulators, part 1* into device sizes from gm/ID tables of the project's own ngspice sweeps, writes xschem schematics and klayout.db layouts, and hands the result to `signoff`. Its proof block is `ldo`, a capless PMOS-pass regulator with its own constant-gm bias, which wakes the rail of a small 8T SRAM. The first cell built is `cgm_bias`, the constant-gm bias.
+
+## 1. Commands
+
+Two commands do all set-up on a fresh machine, from the root of a clone.
+
+| command | what it does |
+|---|---|
+| `make` | installs the Python packages, builds the gm/ID tables, sizes the cells, writes schematics and layouts, and runs `signoff run signoff/ldo.toml` |
+| `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
+
+CI runs `bash .ci/run`, which calls both and then prints `signoff/pending`.
+
+## 2. Tools
+
+The project needs the tools below on PATH, with `PDK_ROOT` naming the folder that holds the `ihp-sg13g2` kit.
+
+| tool | use |
+|---|---|
+| `signoff` | sign-off: DRC, LVS, extraction and the specification's benches |
+| ngspice | gm/ID sweeps and direct operating points |
+| xschem | netlists the generated schematics with the kit's xschemrc |
+| KLayout (klayout.db from PyPI) | draws the layouts |
+| Magic, netgen | run by `signoff` for LVS and extraction |
+
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, with its reason.
+
+The Python packages are numpy, scipy, sympy, klayout and pytest, all from PyPI (`requirements.txt`).
+
+## 3. Layout of the repository
+
+| path | contents |
+|---|---|
+| `nahwake/` | the package: kit facts, ngspice runner, tables, design file, bias sizing, xschem writer |
+| `nahwake/layout/` | klayout.db primitives and cells, one cell per file |
+| `designs/ldo.toml` | the design inputs |
+| `xschem/` | generated schematics and symbols, copied from `build/xschem` by `make xschem` |
+| `signoff/` | `ldo.toml`, the locked limits and `pending` |
+| `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
+| `doc/` | design review table and CI time |
+
+Everything is built into `build/`, which is never committed.
