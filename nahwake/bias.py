@@ -105,9 +105,13 @@ def branch_state(current, vdd, m11, m12, m13, m15, body_effect=True):
 
     def error(vs):
         return m15.id(vgs13 - vs, vds15(vs), vs if body_effect else 0.0) - current
-    if error(0.0) < 0:
+    # M15 must keep a positive VGS and VDS, which bounds its source voltage.
+    top = min(vgs13, vdd - vsg12) - 1e-3
+    if top <= 0 or error(0.0) < 0:
         raise BiasError(f"M15 cannot carry {current * 1e6:.3g} uA even with RB = 0")
-    vs15 = brentq(error, 0.0, vgs13 - 0.05, xtol=1e-8)
+    if error(top) > 0:
+        raise BiasError(f"M15 carries more than {current * 1e6:.3g} uA at every source voltage up to {top:.3f} V")
+    vs15 = brentq(error, 0.0, top, xtol=1e-8)
     return vsg12, i13, vgs13, vs15
 
 
@@ -121,6 +125,14 @@ def current_for_rb(rb, vdd, devices, guess, body_effect=True):
     def error(current):
         return branch_state(current, vdd, *devices, body_effect=body_effect)[3] - current * rb
     low, high = guess / 8.0, guess * 4.0
+    while True:
+        try:
+            error(high)
+            break
+        except BiasError:
+            high = 0.8 * high
+            if high <= guess:
+                raise
     if error(low) * error(high) > 0:
         raise BiasError(f"no loop solution for RB = {rb / 1e3:.4g} kOhm between {low * 1e6:.3g} uA and {high * 1e6:.3g} uA")
     return brentq(error, low, high, xtol=guess * 1e-7)
@@ -175,8 +187,8 @@ def size(design, tables_dir, run_dir):
     current = bias["branch_ua"] * 1e-6
     vdd = supply["vdd_typ"]
     run_dir = Path(run_dir)
-    nmos = tables.load(tables_dir, "nmos", "tt_27")
-    pmos = tables.load(tables_dir, "pmos", "tt_27")
+    nmos = tables.load("sg13_lv_nmos", "tt_27", tables_dir)
+    pmos = tables.load("sg13_lv_pmos", "tt_27", tables_dir)
 
     # M13 and M15 units
     l13 = bias["l_13_um"]
@@ -227,7 +239,7 @@ def size(design, tables_dir, run_dir):
     corners = []
     for name in design["corners"]:
         row = {"corner": name, "rb_kohm": units * rppd_resistance(name, w_rb, l_rb, run_dir / f"rb_{name}") / 1e3}
-        by_corner = devices(tables.load(tables_dir, "nmos", name), tables.load(tables_dir, "pmos", name))
+        by_corner = devices(tables.load("sg13_lv_nmos", name, tables_dir), tables.load("sg13_lv_pmos", name, tables_dir))
         for label, supply_v in (("min", supply["vdd_min"]), ("max", supply["vdd_max"])):
             solved = current_for_rb(row["rb_kohm"] * 1e3, supply_v, by_corner, current)
             vgs13 = branch_state(solved, supply_v, *by_corner)[2]

@@ -120,9 +120,9 @@ def corners(path=None):
             raise KitError(f"{path}: corner {corner.name} is listed twice")
         found[corner.name] = corner
 
-    if tuple(found) != CORNER_NAMES:
+    if set(found) != set(CORNER_NAMES):
         raise KitError(f"{path}: corners {tuple(found)} differ from the locked set {CORNER_NAMES}")
-    return found
+    return {name: found[name] for name in CORNER_NAMES}
 
 
 def corner(name, path=None):

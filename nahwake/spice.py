@@ -8,7 +8,7 @@ import re
 import shutil
 import subprocess
 from concurrent.futures import FIRST_EXCEPTION, ThreadPoolExecutor, wait
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from nahwake import kit
@@ -124,11 +124,14 @@ def prepare_deck(deck_text, steps):
     if not lines or not lines[0].strip():
         raise SpiceError("deck has no title line")
 
+    inside = False
     for line in lines[1:]:
+        word = line.strip().lower()
+        inside = (inside or word.startswith(".control")) and not word.startswith(".endc")
         match = re.search(r"num_threads\s*=\s*(\S+)", line, re.IGNORECASE)
         if match and match.group(1) != "1":
             raise SpiceError(f"deck sets more than one thread: {line.strip()}")
-        if re.match(r"\s*stop\b", line, re.IGNORECASE):
+        if inside and re.match(r"stop\b", word):
             raise SpiceError(f"deck sets its own breakpoint: {line.strip()}")
 
     body = lines[1:]
@@ -168,7 +171,6 @@ class Result:
     folder: Path
     stdout: str
     stderr: str
-    values: dict = field(default_factory=dict)
 
 
 def simulate(deck_text, folder, steps):
@@ -231,7 +233,7 @@ def run_many(jobs, workers):
     # number of ngspice processes alive at once.
     with ThreadPoolExecutor(max_workers=workers) as pool:
         futures = [pool.submit(run, job.deck, job.folder, job.measures, job.steps) for job in jobs]
-        done, pending = wait(futures, return_when=FIRST_EXCEPTION)
+        _, pending = wait(futures, return_when=FIRST_EXCEPTION)
         for future in pending:
             future.cancel()
         failures = [future.exception() for future in futures

@@ -49,10 +49,10 @@ def test_non_positive_inputs_are_rejected(wl13, wl15, rb):
 # ---------------------------------------------------------------------------
 
 def tt_devices(gm_id, l_um=4.0, current=2e-6):
-    if not (TABLES / "nmos_tt_27.npz").is_file():
+    if not (TABLES / "sg13_lv_nmos_tt_27.npz").is_file():
         pytest.fail("build/tables is missing: run make tables first")
-    nmos = tables.load(TABLES, "nmos", "tt_27")
-    pmos = tables.load(TABLES, "pmos", "tt_27")
+    nmos = tables.load("sg13_lv_nmos", "tt_27", TABLES)
+    pmos = tables.load("sg13_lv_pmos", "tt_27", TABLES)
     w13, _ = bias.width_for_gm_id(nmos, l_um, gm_id, current)
     wp, _ = bias.width_for_gm_id(pmos, 2.0, 8.0, current)
     return (bias.Device(pmos, wp, 2.0), bias.Device(pmos, wp, 2.0),

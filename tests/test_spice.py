@@ -206,3 +206,15 @@ def test_run_many_refuses_shared_folder(tmp_path):
     jobs = [Job(deck("divider.cir"), tmp_path / "same", ("vout",), 1)] * 2
     with pytest.raises(SpiceError, match="share"):
         spice.run_many(jobs, workers=2)
+
+
+def test_own_breakpoint_refused():
+    text = "title\nv1 in 0 1\nr1 in 0 1k\n.control\nstop after 5\nop\n.endc\n.end\n"
+    with pytest.raises(SpiceError, match="breakpoint"):
+        spice.prepare_deck(text, 10)
+
+
+def test_deck_without_control_gets_one():
+    text = "title\nv1 in 0 1\nr1 in 0 1k\n.op\n.end\n"
+    prepared = spice.prepare_deck(text, 10).splitlines()
+    assert prepared[-5:] == [".control", "set num_threads=1", "stop after 11", ".endc", ".end"]
