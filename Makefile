@@ -67,7 +67,8 @@ xschem: schematics
 signoff: schematics layouts
 	signoff run signoff/ldo.toml
 
-test: $(BUILD)/.setup
+# The tests read the tables, the sizes and the generated netlist.
+test: $(BUILD)/.setup schematics
 	$(PYTHON) -m pytest -q tests
 
 clean:
