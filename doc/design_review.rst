@@ -9,9 +9,10 @@ Design review
 1. Findings
 ===========
 
-The plan of the regulator was reviewed before design work, and each finding
-changed the plan. The table below gives, for every finding, the case that
-fails, its severity, the fix, and the test or run that covers it. A finding
+The findings below come from the design review of the plan, which was held
+before design work, and each of them changed the plan. The table below gives,
+for every finding, the case that fails, its severity, the fix, and the test or
+run that covers it. A finding
 whose part is not built yet names the step of the order of work that adds its
 coverage and is marked open.
 
