@@ -92,8 +92,13 @@ coverage and is marked open.
      - low
      - RB is set from the loop solved on the tables with the body effect, and
        the lecture's value is printed beside it.
-     - Covered in part: the sizing prints both gm13 values and the seed
-       current. Open, step 2: the tool's gm13 against the bias bench at tt_27.
+     - Covered in part: ``make sizes`` solves RB on the tt_27 tables with the
+       body effect (54.29 kOhm for 2 uA) and prints the lecture's values
+       beside it. The seed RB of 1/gm13 (55.27 kOhm) gives 1.946 uA there,
+       2.7% short rather than the finding's 16%, with M15's source at
+       I RB = 0.109 V.
+       ``tests/test_bias_sim.py`` holds the branch current and gm13 against
+       the generated netlist at tt_27 within 5%. Open, step 2: the bias bench.
    * - R10
      - Leakage can lift a bias without its start-up branch out of the zero
        state within 0.1 us to 30 us.

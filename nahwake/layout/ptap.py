@@ -32,12 +32,13 @@ def grown(cell, pair, box, over, least):
                 box.right + extra_x, box.top + extra_y)
 
 
-def ptap(layout, width, height):
-    """A p+ substrate tie with an Activ of width x height (um), filled with
-    contacts and covered with Metal1. Returns the cell and its Metal1
-    terminal b in database units."""
-    across, along = tie_size("ptap", width, height)
-    name = f"ptap_w{length_text(across)}_h{length_text(along)}"
+def tie(layout, kind, width, height, implant, over, least):
+    """A tie of kind with an Activ of width x height (um), filled with
+    contacts and covered with Metal1, inside implant grown by over (dbu) to
+    at least least (dbu) wide. Returns the cell and its Metal1 terminal b in
+    database units."""
+    across, along = tie_size(kind, width, height)
+    name = f"{kind}_w{length_text(across)}_h{length_text(along)}"
     if layout.has_cell(name):
         cell = layout.cell(name)
         return cell, {"b": rect(None, METAL1, 0, 0, across, along)}
@@ -45,5 +46,10 @@ def ptap(layout, width, height):
     activ = rect(cell, ACTIV, 0, 0, across, along)
     contacts(cell, activ)
     metal = rect(cell, METAL1, 0, 0, across, along)
-    grown(cell, PSD, activ, um(PSD_OVER), um(PSD_SIDE_MIN))
+    grown(cell, implant, activ, over, least)
     return cell, {"b": metal}
+
+
+def ptap(layout, width, height):
+    """A p+ substrate tie with an Activ of width x height (um)."""
+    return tie(layout, "ptap", width, height, PSD, um(PSD_OVER), um(PSD_SIDE_MIN))
