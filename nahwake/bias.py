@@ -247,7 +247,7 @@ def size(design, tables_dir, run_dir):
             row[f"gm13_us_{label}"] = by_corner[2].gm(vgs13, vgs13) * 1e6
         corners.append(row)
 
-    sizes = _devices(design, w13, ng13, l13, ratio, wp_unit, ngp, lp, units, w_rb, l_rb, l_startup)
+    sizes = _devices(w13, ng13, l13, ratio, wp_unit, ngp, lp, units, w_rb, l_rb, l_startup)
     report = {
         "branch_ua": current * 1e6, "vdd": vdd,
         "w13_um": w13, "l13_um": l13, "ng13": ng13, "vgs13_v": vgs13_target, "ratio": ratio,
@@ -261,7 +261,7 @@ def size(design, tables_dir, run_dir):
     return sizes, report
 
 
-def _devices(design, w13, ng13, l13, ratio, wp, ngp, lp, units, w_rb, l_rb, l_startup):
+def _devices(w13, ng13, l13, ratio, wp, ngp, lp, units, w_rb, l_rb, l_startup):
     devices = []
 
     def mos(name, kind, d, g, s, b, w, l, ng, role):
