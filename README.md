@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone.
 | `make` | installs the Python packages, builds the gm/ID tables, sizes the cells, writes schematics and layouts, and runs `signoff run signoff/ldo.toml` |
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 
-CI runs `bash .ci/run`, which calls both and then prints `signoff/pending`.
+CI runs `bash .ci/run`, which builds the same parts one by one, runs `make test` and `signoff run signoff/ldo.toml`, and prints `signoff/pending`.
 
 ## 2. Tools
 
