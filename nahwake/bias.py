@@ -105,8 +105,8 @@ def branch_state(current, vdd, m11, m12, m13, m15, body_effect=True):
 
     def error(vs):
         return m15.id(vgs13 - vs, vds15(vs), vs if body_effect else 0.0) - current
-    # M15 must keep a positive VGS and VDS, which bounds its source voltage.
-    top = min(vgs13, vdd - vsg12) - 1e-3
+    # M15 must keep a positive VGS and VDS, and its source stays on the grid.
+    top = min(vgs13, vdd - vsg12, float(m15.table.axes["vsb"][-1])) - 1e-3
     if top <= 0 or error(0.0) < 0:
         raise BiasError(f"M15 cannot carry {current * 1e6:.3g} uA even with RB = 0")
     if error(top) > 0:
@@ -124,6 +124,7 @@ def current_for_rb(rb, vdd, devices, guess, body_effect=True):
     """The loop's non-zero solution for a given RB."""
     def error(current):
         return branch_state(current, vdd, *devices, body_effect=body_effect)[3] - current * rb
+    # The upper end shrinks until the loop can be solved there on the grid.
     low, high = guess / 8.0, guess * 4.0
     while True:
         try:

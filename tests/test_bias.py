@@ -48,13 +48,13 @@ def test_non_positive_inputs_are_rejected(wl13, wl15, rb):
 #  Loop on the tables
 # ---------------------------------------------------------------------------
 
-def tt_devices(gm_id, l_um=4.0, current=2e-6):
+def tt_devices(gm_id, l_um=4.0, current=2e-6, gm_id_mirror=8.0):
     if not (TABLES / "sg13_lv_nmos_tt_27.npz").is_file():
         pytest.fail("build/tables is missing: run make tables first")
     nmos = tables.load("sg13_lv_nmos", "tt_27", TABLES)
     pmos = tables.load("sg13_lv_pmos", "tt_27", TABLES)
     w13, _ = bias.width_for_gm_id(nmos, l_um, gm_id, current)
-    wp, _ = bias.width_for_gm_id(pmos, 2.0, 8.0, current)
+    wp, _ = bias.width_for_gm_id(pmos, 2.0, gm_id_mirror, current)
     return (bias.Device(pmos, wp, 2.0), bias.Device(pmos, wp, 2.0),
             bias.Device(nmos, w13, l_um), bias.Device(nmos, 4 * w13, l_um))
 
@@ -83,5 +83,16 @@ def test_body_effect_lowers_current():
 
 def test_loop_solution_round_trip():
     devices = tt_devices(gm_id=9.0)
+    rb = bias.rb_for_current(2e-6, 1.2, devices)
+    assert bias.current_for_rb(rb, 1.2, devices, 2e-6) == pytest.approx(2e-6, rel=1e-4)
+
+
+def test_source_search_stays_on_the_vsb_grid():
+    # At 8 uA VGS13 passes 0.6 V, so a search for M15's source up to VGS13
+    # would look up a VSB past the grid's edge.
+    devices = tt_devices(gm_id=9.0, gm_id_mirror=10.0)
+    vsg12, _, vgs13, vs15 = bias.branch_state(8e-6, 1.2, *devices)
+    assert vgs13 > 0.6
+    assert 0 < vs15 < 0.6
     rb = bias.rb_for_current(2e-6, 1.2, devices)
     assert bias.current_for_rb(rb, 1.2, devices, 2e-6) == pytest.approx(2e-6, rel=1e-4)
