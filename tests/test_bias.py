@@ -88,11 +88,11 @@ def test_loop_solution_round_trip():
 
 
 def test_source_search_stays_on_the_vsb_grid():
-    # At 8 uA VGS13 passes 0.6 V, so a search for M15's source up to VGS13
-    # would look up a VSB past the grid's edge.
+    # At 8 uA and 1.32 V both VGS13 and VDD - VSG12 pass 0.6 V, so a search
+    # for M15's source up to either would look up a VSB past the grid's edge.
     devices = tt_devices(gm_id=9.0, gm_id_mirror=10.0)
-    vsg12, _, vgs13, vs15 = bias.branch_state(8e-6, 1.2, *devices)
-    assert vgs13 > 0.6
+    vsg12, _, vgs13, vs15 = bias.branch_state(8e-6, 1.32, *devices)
+    assert min(vgs13, 1.32 - vsg12) > 0.6
     assert 0 < vs15 < 0.6
-    rb = bias.rb_for_current(2e-6, 1.2, devices)
-    assert bias.current_for_rb(rb, 1.2, devices, 2e-6) == pytest.approx(2e-6, rel=1e-4)
+    rb = bias.rb_for_current(2e-6, 1.32, devices)
+    assert bias.current_for_rb(rb, 1.32, devices, 2e-6) == pytest.approx(2e-6, rel=1e-4)
