@@ -46,7 +46,7 @@ The Python packages were already installed, so set-up took 2 s in both.
    * - tests
      - 6
      - 6
-     - ``make test``: 246 pytest cases
+     - ``make test``: 246 pytest cases at the time of these runs
    * - signoff
      - 7
      - 10

@@ -73,12 +73,10 @@ class Device:
 
 def width_for_gm_id(table, l_um, gm_id, current):
     """Width that carries current in a diode at the given gm/ID, with VSB = 0."""
-    def error(vgs):
-        return table.lookup("gm", l_um, vgs, vgs, 0.0) / table.lookup("id", l_um, vgs, vgs, 0.0) - gm_id
-    low, high = 0.15, 1.3
-    if error(low) < 0 or error(high) > 0:
-        raise BiasError(f"gm/ID = {gm_id} is out of reach at L = {l_um} um")
-    vgs = brentq(error, low, high, xtol=1e-7)
+    try:
+        vgs = table.vgs_at_gm_id(gm_id, l_um, None, 0.0)
+    except tables.OutsideGrid as error:
+        raise BiasError(f"gm/ID = {gm_id} is out of reach at L = {l_um} um: {error}") from None
     return current / table.lookup("id", l_um, vgs, vgs, 0.0), vgs
 
 

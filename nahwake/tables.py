@@ -318,11 +318,16 @@ class Table:
         return self.lookup("gm", l, vgs, vds, vsb) / current
 
     def vgs_at_gm_id(self, target, l, vds, vsb):
+        """VGS at which gm/ID equals target; vds=None takes a diode (VDS = VGS)."""
         grid = self.axes["vgs"]
+
+        def ratio(vgs):
+            return self.gm_id(l, vgs, vgs if vds is None else vds, vsb) - target
+
         ratios = []
         for vgs in grid:
             try:
-                ratios.append(self.gm_id(l, vgs, vds, vsb) - target)
+                ratios.append(ratio(vgs))
             except TableError:
                 ratios.append(math.nan)
 
@@ -331,8 +336,7 @@ class Table:
         for index in range(len(grid) - 2, -1, -1):
             low, high = ratios[index], ratios[index + 1]
             if math.isfinite(low) and math.isfinite(high) and low >= 0 > high:
-                return brentq(lambda vgs: self.gm_id(l, vgs, vds, vsb) - target,
-                              grid[index], grid[index + 1], xtol=1e-7)
+                return brentq(ratio, grid[index], grid[index + 1], xtol=1e-7)
         raise OutsideGrid(f"{self.device} {self.corner}: gm/ID = {target:g} /V is not reached "
                           f"for VGS in [{grid[0]:g}, {grid[-1]:g}] at l={l:g}, vds={vds:g}, vsb={vsb:g}")
 

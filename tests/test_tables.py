@@ -129,6 +129,14 @@ def test_gm_id_inverse_round_trip(tiny):
     assert table.gm_id(1.0, vgs, 0.66, 0.0) == pytest.approx(target, rel=1e-6)
 
 
+def test_gm_id_of_a_diode_round_trip(tiny):
+    table = Table.load(tiny["sg13_lv_nmos"])
+    target = table.gm_id(1.0, 0.5, 0.5, 0.0)
+    vgs = table.vgs_at_gm_id(target, 1.0, None, 0.0)
+    assert vgs == pytest.approx(0.5, abs=2e-3)
+    assert table.gm_id(1.0, vgs, vgs, 0.0) == pytest.approx(target, rel=1e-6)
+
+
 def test_gm_id_out_of_reach_raises(tiny):
     table = Table.load(tiny["sg13_lv_nmos"])
     with pytest.raises(OutsideGrid, match="not reached"):
