@@ -21,7 +21,6 @@ class BiasError(ValueError):
 
 
 GRID_UM = 0.01
-UNIT_W_MAX_UM = 10.0
 STARTUP_W_UM = 0.15
 STARTUP_L_UM = (5.0, 10.0, 15.0, 20.0, 30.0, 40.0)
 SWITCH_W_UM = 0.5
@@ -50,16 +49,16 @@ def _snap(value_um):
 # ---------------------------------------------------------------------------
 
 class Device:
-    """One transistor of width w_um on a table; voltages are magnitudes."""
+    """One transistor of fingers of width w_um on a table; voltages are magnitudes."""
 
-    def __init__(self, table, w_um, l_um):
-        self.table, self.w_um, self.l_um = table, w_um, l_um
+    def __init__(self, table, w_um, fingers, l_um):
+        self.table, self.w_um, self.fingers, self.l_um = table, w_um, fingers, l_um
 
     def id(self, vgs, vds, vsb=0.0):
-        return self.w_um * self.table.lookup("id", self.l_um, vgs, vds, vsb)
+        return self.table.total("id", self.w_um, self.fingers, self.l_um, vgs, vds, vsb)
 
     def gm(self, vgs, vds, vsb=0.0):
-        return self.w_um * self.table.lookup("gm", self.l_um, vgs, vds, vsb)
+        return self.table.total("gm", self.w_um, self.fingers, self.l_um, vgs, vds, vsb)
 
     def vgs_for(self, current, vds=None, vsb=0.0):
         """VGS that carries current; a diode when vds is None."""
@@ -67,17 +66,37 @@ class Device:
             return self.id(vgs, vgs if vds is None else vds, vsb) - current
         low, high = 0.05, 1.3
         if error(low) > 0 or error(high) < 0:
-            raise BiasError(f"no VGS from {low} V to {high} V carries {current * 1e6:.3g} uA in W={self.w_um} L={self.l_um}")
+            raise BiasError(f"no VGS from {low} V to {high} V carries {current * 1e6:.3g} uA in "
+                            f"{self.fingers} x W={self.w_um} L={self.l_um}")
         return brentq(error, low, high, xtol=1e-7)
 
 
-def width_for_gm_id(table, l_um, gm_id, current):
-    """Width that carries current in a diode at the given gm/ID, with VSB = 0."""
-    try:
-        vgs = table.vgs_at_gm_id(gm_id, l_um, None, 0.0)
-    except tables.OutsideGrid as error:
-        raise BiasError(f"gm/ID = {gm_id} is out of reach at L = {l_um} um: {error}") from None
-    return current / table.lookup("id", l_um, vgs, vgs, 0.0), vgs
+def fingers_for_gm_id(table, l_um, gm_id, current):
+    """Finger width and count of a diode that carries current at gm/ID, VSB = 0.
+
+    The fewest fingers no wider than the tables' widest are taken. The
+    current per um depends on the finger width, so the width is solved at
+    the gm/ID point of that width.
+    """
+    narrow, wide = float(table.axes["w"][0]), tables.MAX_FINGER_W
+
+    def diode(w_um):
+        try:
+            vgs = table.vgs_at_gm_id(gm_id, w_um, l_um, None, 0.0)
+        except tables.OutsideGrid as error:
+            raise BiasError(f"gm/ID = {gm_id} is out of reach at L = {l_um} um: {error}") from None
+        return vgs, table.lookup("id", w_um, l_um, vgs, vgs, 0.0)
+
+    if diode(narrow)[1] * narrow > current:
+        raise BiasError(f"{current * 1e6:.3g} uA at gm/ID = {gm_id} needs a finger narrower than "
+                        f"{narrow} um at L = {l_um} um")
+    fingers = 1
+    while diode(wide)[1] * wide * fingers < current:
+        fingers += 1
+    w_um = brentq(lambda w: fingers * w * diode(w)[1] - current, narrow if fingers == 1 else wide / 2, wide,
+                  xtol=1e-4)
+    w_um = min(max(_snap(w_um), narrow), wide)
+    return w_um, fingers, diode(w_um)[0]
 
 
 # ---------------------------------------------------------------------------
@@ -170,12 +189,6 @@ def pullup_current(corner, vdd, l_um, folder):
 #  Sizing
 # ---------------------------------------------------------------------------
 
-def _units(total_w_um):
-    """Fingers and finger width for a total width."""
-    fingers = max(1, math.ceil(total_w_um / UNIT_W_MAX_UM))
-    return fingers, _snap(total_w_um / fingers) * fingers
-
-
 def size(design, tables_dir, run_dir):
     """Sizes document and report of cgm_bias; nothing is written here."""
     bias, supply = design["bias"], design["supply"]
@@ -191,17 +204,15 @@ def size(design, tables_dir, run_dir):
 
     # M13 and M15 units
     l13 = bias["l_13_um"]
-    w13_exact, vgs13_target = width_for_gm_id(nmos, l13, bias["gm_id_13"], current)
-    ng13, w13 = _units(w13_exact)
+    w13, ng13, vgs13_target = fingers_for_gm_id(nmos, l13, bias["gm_id_13"], current)
 
     # PMOS mirror, two units a side
     lp = bias["l_mirror_um"]
-    wp_exact, _ = width_for_gm_id(pmos, lp, bias["gm_id_mirror"], current)
-    ngp, wp_unit = _units(wp_exact / 2)
+    wp_unit, ngp, _ = fingers_for_gm_id(pmos, lp, bias["gm_id_mirror"], current / 2)
 
     def devices(n_table, p_table):
-        return (Device(p_table, 2 * wp_unit, lp), Device(p_table, 2 * wp_unit, lp),
-                Device(n_table, w13, l13), Device(n_table, ratio * w13, l13))
+        return (Device(p_table, wp_unit, 2 * ngp, lp), Device(p_table, wp_unit, 2 * ngp, lp),
+                Device(n_table, w13, ng13, l13), Device(n_table, w13, ratio * ng13, l13))
 
     tt = devices(nmos, pmos)
 
@@ -223,6 +234,8 @@ def size(design, tables_dir, run_dir):
     units = max(1, math.ceil(total_l / bias["rb_unit_max_um"]))
     l_rb = _snap((rb / units - heads) / per_um)
     rb_drawn = units * rppd_resistance("tt_27", w_rb, l_rb, run_dir / "rb_unit")
+    current_drawn = current_for_rb(rb_drawn, vdd, tt, current)
+    vgs13_drawn = branch_state(current_drawn, vdd, *tt)[2]
 
     # Start-up pull-up: the shortest L whose residual meets the budget
     residual = bias["startup_residual_ua"] * 1e-6
@@ -250,7 +263,8 @@ def size(design, tables_dir, run_dir):
     report = {
         "branch_ua": current * 1e6, "vdd": vdd,
         "w13_um": w13, "l13_um": l13, "ng13": ng13, "vgs13_v": vgs13_target, "ratio": ratio,
-        "w_mirror_unit_um": wp_unit, "l_mirror_um": lp,
+        "w_mirror_unit_um": wp_unit, "ng_mirror_unit": ngp, "l_mirror_um": lp,
+        "branch_drawn_ua": current_drawn * 1e6, "vgs13_drawn_v": vgs13_drawn,
         "rb_kohm": rb / 1e3, "rb_drawn_kohm": rb_drawn / 1e3, "rb_units": units, "rb_unit_l_um": l_rb, "rb_w_um": w_rb,
         "gm13_table_us": gm13_table * 1e6, "gm13_lecture_us": gm13_lecture * 1e6,
         "rb_seed_kohm": rb_seed / 1e3, "branch_seed_ua": current_seed * 1e6,
@@ -261,11 +275,12 @@ def size(design, tables_dir, run_dir):
 
 
 def _devices(w13, ng13, l13, ratio, wp, ngp, lp, units, w_rb, l_rb, l_startup):
+    """Device list of cgm_bias; w13 and wp are finger widths, w is written as the total."""
     devices = []
 
     def mos(name, kind, d, g, s, b, w, l, ng, role):
         devices.append({"name": name, "kind": kind, "pins": {"d": d, "g": g, "s": s, "b": b},
-                        "w": round(w, 4), "l": l, "ng": ng, "role": role})
+                        "w": round(w * ng, 4), "l": l, "ng": ng, "role": role})
 
     def res(name, one, two, role):
         devices.append({"name": name, "kind": "rppd", "pins": {"1": one, "2": two, "bn": "VSS"},
@@ -311,9 +326,11 @@ def _devices(w13, ng13, l13, ratio, wp, ngp, lp, units, w_rb, l_rb, l_startup):
 def report_text(report):
     lines = ["cgm_bias sizing at tt_27",
              f"  branch current          {report['branch_ua']:8.3f} uA at {report['vdd']} V",
-             f"  M13                     W {report['w13_um']} um  L {report['l13_um']} um  ng {report['ng13']}",
+             f"  M13                     {report['ng13']} x W {report['w13_um']} um  L {report['l13_um']} um",
              f"  M15                     {report['ratio']} units of M13",
-             f"  M11, M12                2 units of W {report['w_mirror_unit_um']} um  L {report['l_mirror_um']} um",
+             f"  M11, M12                2 units of {report['ng_mirror_unit']} x W {report['w_mirror_unit_um']} um  L {report['l_mirror_um']} um",
+             f"  VGS13 at gm/ID target   {report['vgs13_v']:8.4f} V",
+             f"  with RB as drawn        {report['branch_drawn_ua']:8.3f} uA, VGS13 {report['vgs13_drawn_v']:.4f} V",
              f"  RB from the loop        {report['rb_kohm']:8.3f} kOhm  ({report['rb_units']} x rppd w {report['rb_w_um']} um l {report['rb_unit_l_um']} um, {report['rb_drawn_kohm']:.3f} kOhm drawn)",
              f"  gm13 from the tables    {report['gm13_table_us']:8.3f} uS",
              f"  gm13 from the lecture   {report['gm13_lecture_us']:8.3f} uS  (1/RB)",

@@ -11,10 +11,12 @@ import sys
 import time
 import zipfile
 import zlib
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import CubicSpline
 from scipy.optimize import brentq
 
 from nahwake import kit, spice
@@ -26,13 +28,46 @@ from nahwake import kit, spice
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 POLARITY = {"sg13_lv_nmos": 1, "sg13_lv_pmos": -1}
 
-LENGTHS      = (0.13, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0)   # um
-VOLTAGE_MAX  = 1.32                                     # V, VGS and VDS
-VOLTAGE_STEP = 0.02                                     # V
-VSB_VALUES   = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)     # V
 
-# Every table is swept at one reference width and stored per um of width.
-WIDTH = 5.0                                             # um
+class TableError(ValueError):
+    pass
+
+
+class OutsideGrid(ValueError):
+    pass
+
+
+def axis(*segments, end=None):
+    """Axis values from (start, stop, step) segments, each stop included."""
+    values = []
+    for start, stop, step in segments:
+        count = (stop - start) / step
+        if step <= 0 or abs(count - round(count)) > 1e-9:
+            raise TableError(f"step {step} V does not divide {start} V to {stop} V")
+        values += [round(start + index * step, 9) for index in range(round(count) + 1)]
+    if end is not None:
+        values.append(end)
+    return tuple(values)
+
+
+# The kit's current per um depends on the finger width W/ng. Finger width and
+# length are interpolated with cubic splines in their logarithm, which keeps
+# both within 3% on id and gm between these points.
+FINGER_WIDTHS = (0.5, 1.0, 2.0, 5.0, 10.0)                 # um
+LENGTHS       = (0.13, 0.15, 0.2, 0.3, 0.5, 1.0, 2.0, 4.0)  # um
+
+# Widest finger the tool draws. Past 10 um the PMOS model's current per um
+# collapses (0.49 to 0.79 of the 5 um value at 20 um, 0.006 to 0.031 at
+# 50 um), while the NMOS keeps rising, so no table reaches beyond it.
+MAX_FINGER_W = FINGER_WIDTHS[-1]
+
+VOLTAGE_MAX = 1.32                                          # V, VGS and VDS
+VSB_VALUES  = (0.0, 0.1, 0.2, 0.3, 0.4, 0.5, 0.6)           # V
+
+# Fine steps where the device leaves weak inversion and where VDS is below
+# saturation, coarse steps where log(id) is nearly linear in the voltage.
+VGS_VALUES = axis((0.0, 0.08, 0.04), (0.1, 0.9, 0.02), (0.95, 1.3, 0.05), end=VOLTAGE_MAX)
+VDS_VALUES = axis((0.0, 0.2, 0.02), (0.25, 0.4, 0.05), (0.5, 1.3, 0.1), end=VOLTAGE_MAX)
 
 # Model names of the PSP operating-point values. The capacitances cgg, cgs,
 # cgd and cdd are intrinsic, so the overlap (cgsol, cgdol) and junction (cjs,
@@ -58,50 +93,32 @@ UNITS = {name: ("A/um" if name == "id" else "S/um" if name.startswith("g") else 
 # Quantities that grow exponentially in weak inversion are interpolated in log.
 LOG_QUANTITIES = frozenset({"id", "gm", "gds", "gmb"})
 
-AXES = ("l", "vsb", "vds", "vgs")
-AXIS_UNITS = {"l": "um", "vsb": "V", "vds": "V", "vgs": "V"}
+AXES = ("w", "l", "vsb", "vds", "vgs")
+SPLINE_AXES = frozenset({"w", "l"})
+AXIS_UNITS = {"w": "um", "l": "um", "vsb": "V", "vds": "V", "vgs": "V"}
 PMOS_BIAS = {"vgs": "vsg", "vds": "vsd", "vsb": "vbs"}
 
 GENERATOR = "nahwake.tables"
-FORMAT = 1
+FORMAT = 2
 EDGE_TOLERANCE = 1e-9
 SWEEP_FILE = "sweep.txt"
 
 
-class TableError(ValueError):
-    pass
-
-
-class OutsideGrid(ValueError):
-    pass
-
-
-def voltage_axis(maximum, step):
-    count = maximum / step
-    if step <= 0 or abs(count - round(count)) > 1e-9:
-        raise TableError(f"step {step} V does not divide {maximum} V")
-    return tuple(round(index * step, 9) for index in range(round(count) + 1))
-
-
 @dataclass(frozen=True)
 class Grid:
-    lengths:  tuple = LENGTHS
-    vgs_step: float = VOLTAGE_STEP
-    vds_step: float = VOLTAGE_STEP
-    vsb:      tuple = VSB_VALUES
-    maximum:  float = VOLTAGE_MAX
-
-    @property
-    def vgs(self):
-        return voltage_axis(self.maximum, self.vgs_step)
-
-    @property
-    def vds(self):
-        return voltage_axis(self.maximum, self.vds_step)
+    widths:  tuple = FINGER_WIDTHS
+    lengths: tuple = LENGTHS
+    vgs:     tuple = VGS_VALUES
+    vds:     tuple = VDS_VALUES
+    vsb:     tuple = VSB_VALUES
 
     @property
     def points(self):
         return len(self.vgs) * len(self.vds)
+
+    @property
+    def instances(self):
+        return [(width, length) for width in self.widths for length in self.lengths]
 
 
 FULL_GRID = Grid()
@@ -115,33 +132,41 @@ def instance_vector(index, device, quantity):
     return f"@n.xm{index}.n{device}[{MODEL_NAMES[quantity]}]"
 
 
-def sweep_vectors(device, lengths):
+def sweep_vectors(device, grid):
     return [instance_vector(index, device, quantity)
-            for index in range(1, len(lengths) + 1) for quantity in QUANTITIES]
+            for index in range(1, len(grid.instances) + 1) for quantity in QUANTITIES]
+
+
+def _pwl(node, values, sign):
+    points = ", ".join(f"{index}, {sign * value:g}" for index, value in enumerate(values))
+    return f"b{node} {node} 0 v = pwl(v(i{node}), {points})"
 
 
 def sweep_deck(device, corner, grid, vsb):
     if device not in POLARITY:
         raise TableError(f"unknown device {device!r}, expected one of {', '.join(DEVICES)}")
     sign = POLARITY[device]
-    vectors = " ".join(["v(g)", "v(d)", *sweep_vectors(device, grid.lengths)])
+    vectors = " ".join(["v(g)", "v(d)", *sweep_vectors(device, grid)])
 
-    # Every length sits on the same nodes, so one sweep serves all of them.
+    # Every finger width and length sits on the same nodes, so one sweep
+    # serves all of them. The gate and drain follow index sources through
+    # piecewise-linear tables, which gives the uneven voltage axes.
     lines = [
         f"gm/ID sweep of {device} at {corner.name}, VSB {vsb:g} V, generated by {GENERATOR}",
         *kit.model_lines(corner),
         f".temp {corner.temp:g}",
-        "vg g 0 0",
-        "vd d 0 0",
+        "vig ig 0 0",
+        "vid id 0 0",
+        _pwl("g", grid.vgs, sign),
+        _pwl("d", grid.vds, sign),
         f"vb b 0 {-sign * vsb:g}",
     ]
-    lines += [f"XM{index} d g 0 b {device} w={WIDTH:g}u l={length:g}u ng=1"
-              for index, length in enumerate(grid.lengths, start=1)]
+    lines += [f"XM{index} d g 0 b {device} w={width:g}u l={length:g}u ng=1"
+              for index, (width, length) in enumerate(grid.instances, start=1)]
     lines += [
         ".control",
         f"save {vectors}",
-        f"dc vg 0 {sign * grid.maximum:g} {sign * grid.vgs_step:g} "
-        f"vd 0 {sign * grid.maximum:g} {sign * grid.vds_step:g}",
+        f"dc vig 0 {len(grid.vgs) - 1} 1 vid 0 {len(grid.vds) - 1} 1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=10",
@@ -153,8 +178,10 @@ def sweep_deck(device, corner, grid, vsb):
 
 
 def read_sweep(path, device, grid):
+    """Quantities of one sweep as arrays of shape (widths, lengths, vds, vgs),
+    per um of width."""
     path = Path(path)
-    vectors = ["v(g)", "v(d)", *sweep_vectors(device, grid.lengths)]
+    vectors = ["v(g)", "v(d)", *sweep_vectors(device, grid)]
     try:
         with open(path) as handle:
             header = handle.readline().split()
@@ -181,11 +208,12 @@ def read_sweep(path, device, grid):
             or np.max(np.abs(drain - np.array(grid.vds)[:, None])) > 1e-6):
         raise TableError(f"sweep output {path} does not follow the VGS and VDS grid")
 
+    widths = np.array([width for width, _ in grid.instances])
     values = {}
     for quantity_index, quantity in enumerate(QUANTITIES):
-        columns = [3 + length_index * len(QUANTITIES) + quantity_index
-                   for length_index in range(len(grid.lengths))]
-        values[quantity] = np.stack([rows[:, column].reshape(shape) for column in columns])
+        columns = [3 + instance * len(QUANTITIES) + quantity_index for instance in range(len(widths))]
+        stacked = np.stack([rows[:, column].reshape(shape) for column in columns]) / widths[:, None, None]
+        values[quantity] = stacked.reshape(len(grid.widths), len(grid.lengths), *shape)
     return values
 
 
@@ -194,14 +222,21 @@ def read_sweep(path, device, grid):
 # ---------------------------------------------------------------------------
 
 class Table:
-    def __init__(self, device, corner, axes, data, width=WIDTH, temp=None):
+    def __init__(self, device, corner, axes, data, temp=None):
         self.device = device
         self.corner = corner
-        self.width = float(width)
         self.temp = temp
         self.axes = {name: np.asarray(axes[name], dtype=float) for name in AXES}
         self.data = {name: np.asarray(data[name], dtype=float) for name in QUANTITIES}
         self._check()
+        self._splines = {name: self._basis(self.axes[name]) for name in SPLINE_AXES}
+
+    @staticmethod
+    def _basis(values):
+        """Spline through each unit vector, so that a row of weights comes out."""
+        if len(values) == 1:
+            return None
+        return CubicSpline(np.log(values), np.eye(len(values)), axis=0)
 
     def _check(self):
         shape = tuple(len(self.axes[name]) for name in AXES)
@@ -211,8 +246,8 @@ class Table:
                 raise TableError(f"table axis {name} is empty or not finite")
             if np.any(np.diff(axis) <= 0):
                 raise TableError(f"table axis {name} is not increasing")
-        if np.any(self.axes["l"] <= 0):
-            raise TableError("table lengths must be positive")
+        if np.any(self.axes["l"] <= 0) or np.any(self.axes["w"] <= 0):
+            raise TableError("table finger widths and lengths must be positive")
         for name in QUANTITIES:
             if self.data[name].shape != shape:
                 raise TableError(f"table quantity {name} has shape {self.data[name].shape}, expected {shape}")
@@ -234,7 +269,6 @@ class Table:
             device=np.array(self.device),
             corner=np.array(self.corner),
             temp=np.array(np.nan if self.temp is None else self.temp),
-            width=np.array(self.width),
             units=np.array(json.dumps({**AXIS_UNITS, **UNITS})),
         )
 
@@ -242,7 +276,7 @@ class Table:
         # leaves a partial file under the table's name.
         partial = path.with_name(path.name + ".partial")
         with open(partial, "wb") as handle:
-            np.savez_compressed(handle, **arrays)
+            np.savez(handle, **arrays)
         os.replace(partial, path)
 
     @classmethod
@@ -257,7 +291,7 @@ class Table:
         except (OSError, ValueError, EOFError, KeyError, zipfile.BadZipFile, zlib.error) as error:
             raise TableError(f"table file {path} is truncated or corrupt: {error}") from error
 
-        missing = [name for name in (*AXES, *QUANTITIES, "format", "device", "corner", "width")
+        missing = [name for name in (*AXES, *QUANTITIES, "format", "device", "corner")
                    if name not in contents]
         if missing:
             raise TableError(f"table file {path} lacks {', '.join(missing)}")
@@ -268,7 +302,6 @@ class Table:
             return cls(str(contents["device"]), str(contents["corner"]),
                        {name: contents[name] for name in AXES},
                        {name: contents[name] for name in QUANTITIES},
-                       width=float(contents["width"]),
                        temp=None if math.isnan(temp) else temp)
         except TableError as error:
             raise TableError(f"table file {path}: {error}") from error
@@ -277,7 +310,7 @@ class Table:
     #  Lookup
     # -----------------------------------------------------------------------
 
-    def _bracket(self, name, value):
+    def _check_inside(self, name, value):
         axis = self.axes[name]
         label = PMOS_BIAS.get(name, name) if POLARITY.get(self.device) == -1 else name
         if not math.isfinite(value):
@@ -285,44 +318,55 @@ class Table:
         if value < axis[0] - EDGE_TOLERANCE or value > axis[-1] + EDGE_TOLERANCE:
             raise OutsideGrid(f"{self.device} {self.corner}: {label} = {value:g} {AXIS_UNITS[name]} "
                               f"is outside the grid [{axis[0]:g}, {axis[-1]:g}]")
+
+    def _bracket(self, name, value):
+        """Indices and weights of one axis at value."""
+        self._check_inside(name, value)
+        axis = self.axes[name]
         if len(axis) == 1:
             return np.array([0]), np.array([1.0])
-
-        # Length is interpolated in log, which follows the 1/L trend of id.
-        if name == "l":
-            axis, value = np.log(axis), math.log(value)
+        if name in SPLINE_AXES:
+            value = min(max(value, axis[0]), axis[-1])
+            return np.arange(len(axis)), np.asarray(self._splines[name](math.log(value)), dtype=float)
         index = int(np.clip(np.searchsorted(axis, value, side="right") - 1, 0, len(axis) - 2))
         fraction = float(np.clip((value - axis[index]) / (axis[index + 1] - axis[index]), 0.0, 1.0))
         return np.array([index, index + 1]), np.array([1.0 - fraction, fraction])
 
-    def lookup(self, quantity, l, vgs, vds, vsb):
+    def lookup(self, quantity, w, l, vgs, vds, vsb):
+        """Value per um of width of one finger of width w."""
         if quantity not in self.data:
             raise TableError(f"unknown quantity {quantity!r}, expected one of {', '.join(QUANTITIES)}")
         brackets = [self._bracket(name, value)
-                    for name, value in zip(AXES, (l, vsb, vds, vgs))]
+                    for name, value in zip(AXES, (w, l, vsb, vds, vgs))]
         block = self.data[quantity][np.ix_(*(indices for indices, _ in brackets))]
-        weights = np.einsum("a,b,c,d->abcd", *(weight for _, weight in brackets))
-        used = weights > 0
+        weights = np.einsum("a,b,c,d,e->abcde", *(weight for _, weight in brackets))
+        used = weights != 0
         if quantity in LOG_QUANTITIES and np.all(block[used] > 0):
             return float(np.exp(np.sum(weights[used] * np.log(block[used]))))
         return float(np.sum(weights * block))
 
-    def id_per_width(self, l, vgs, vds, vsb):
-        return self.lookup("id", l, vgs, vds, vsb)
+    def total(self, quantity, w, ng, l, vgs, vds, vsb):
+        """Value of a whole device of ng fingers, each of width w."""
+        if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+            raise TableError(f"ng must be a whole number of fingers, not {ng!r}")
+        return ng * w * self.lookup(quantity, w, l, vgs, vds, vsb)
 
-    def gm_id(self, l, vgs, vds, vsb):
-        current = self.lookup("id", l, vgs, vds, vsb)
+    def id_per_width(self, w, l, vgs, vds, vsb):
+        return self.lookup("id", w, l, vgs, vds, vsb)
+
+    def gm_id(self, w, l, vgs, vds, vsb):
+        current = self.lookup("id", w, l, vgs, vds, vsb)
         if current <= 0:
-            raise TableError(f"{self.device} {self.corner}: id is {current:g} A/um at "
+            raise TableError(f"{self.device} {self.corner}: id is {current:g} A/um at w={w:g}, "
                              f"l={l:g}, vgs={vgs:g}, vds={vds:g}, vsb={vsb:g}, so gm/ID is undefined")
-        return self.lookup("gm", l, vgs, vds, vsb) / current
+        return self.lookup("gm", w, l, vgs, vds, vsb) / current
 
-    def vgs_at_gm_id(self, target, l, vds, vsb):
+    def vgs_at_gm_id(self, target, w, l, vds, vsb):
         """VGS at which gm/ID equals target; vds=None takes a diode (VDS = VGS)."""
         grid = self.axes["vgs"]
 
         def ratio(vgs):
-            return self.gm_id(l, vgs, vgs if vds is None else vds, vsb) - target
+            return self.gm_id(w, l, vgs, vgs if vds is None else vds, vsb) - target
 
         ratios = []
         for vgs in grid:
@@ -337,8 +381,9 @@ class Table:
             low, high = ratios[index], ratios[index + 1]
             if math.isfinite(low) and math.isfinite(high) and low >= 0 > high:
                 return brentq(ratio, grid[index], grid[index + 1], xtol=1e-7)
+        drain = "diode" if vds is None else f"{vds:g}"
         raise OutsideGrid(f"{self.device} {self.corner}: gm/ID = {target:g} /V is not reached "
-                          f"for VGS in [{grid[0]:g}, {grid[-1]:g}] at l={l:g}, vds={vds:g}, vsb={vsb:g}")
+                          f"for VGS in [{grid[0]:g}, {grid[-1]:g}] at w={w:g}, l={l:g}, vds={drain}, vsb={vsb:g}")
 
 
 def table_path(folder, device, corner):
@@ -376,20 +421,21 @@ def build(out, jobs, devices=DEVICES, corners=None, grid=FULL_GRID, work=None):
                 for device, corner in plan for index, vsb in enumerate(grid.vsb)]
     spice.run_many(job_list, jobs)
 
-    paths = []
-    for device, corner in plan:
+    def assemble(device, corner):
         sweeps = []
         for index in range(len(grid.vsb)):
             sweep = run_folder(work, device, corner.name, index) / SWEEP_FILE
             sweeps.append(read_sweep(sweep, device, grid))
             sweep.unlink()
-        data = {quantity: np.stack([values[quantity] for values in sweeps], axis=1) / WIDTH
+        data = {quantity: np.stack([values[quantity] for values in sweeps], axis=2)
                 for quantity in QUANTITIES}
-        axes = {"l": grid.lengths, "vsb": grid.vsb, "vds": grid.vds, "vgs": grid.vgs}
+        axes = {"w": grid.widths, "l": grid.lengths, "vsb": grid.vsb, "vds": grid.vds, "vgs": grid.vgs}
         path = table_path(out, device, corner.name)
-        Table(device, corner.name, axes, data, width=WIDTH, temp=corner.temp).save(path)
-        paths.append(path)
-    return paths
+        Table(device, corner.name, axes, data, temp=corner.temp).save(path)
+        return path
+
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        return list(pool.map(lambda entry: assemble(*entry), plan))
 
 
 def children_cpu_seconds():

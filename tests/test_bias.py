@@ -53,17 +53,18 @@ def tt_devices(gm_id, l_um=4.0, current=2e-6, gm_id_mirror=8.0):
         pytest.fail("build/tables is missing: run make tables first")
     nmos = tables.load("sg13_lv_nmos", "tt_27", TABLES)
     pmos = tables.load("sg13_lv_pmos", "tt_27", TABLES)
-    w13, _ = bias.width_for_gm_id(nmos, l_um, gm_id, current)
-    wp, _ = bias.width_for_gm_id(pmos, 2.0, gm_id_mirror, current)
-    return (bias.Device(pmos, wp, 2.0), bias.Device(pmos, wp, 2.0),
-            bias.Device(nmos, w13, l_um), bias.Device(nmos, 4 * w13, l_um))
+    w13, ng13, _ = bias.fingers_for_gm_id(nmos, l_um, gm_id, current)
+    wp, ngp, _ = bias.fingers_for_gm_id(pmos, 2.0, gm_id_mirror, current)
+    return (bias.Device(pmos, wp, ngp, 2.0), bias.Device(pmos, wp, ngp, 2.0),
+            bias.Device(nmos, w13, ng13, l_um), bias.Device(nmos, w13, 4 * ng13, l_um))
 
 
 def test_strong_inversion_loop_meets_formula():
     # gm/ID of 4 per volt at L = 4 um puts M13 deep in strong inversion, and
-    # without the body effect the loop must give gm13 RB close to 1.
-    devices = tt_devices(gm_id=4.0)
-    current = 2e-6
+    # without the body effect the loop must give gm13 RB close to 1. The
+    # current is raised to 8 uA so that M13 needs no finger below the axis.
+    devices = tt_devices(gm_id=4.0, current=8e-6)
+    current = 8e-6
     rb = bias.rb_for_current(current, 1.2, devices, body_effect=False)
     vgs13 = bias.branch_state(current, 1.2, *devices, body_effect=False)[2]
     gm13 = devices[2].gm(vgs13, vgs13)
@@ -96,3 +97,30 @@ def test_source_search_stays_on_the_vsb_grid():
     assert 0 < vs15 < 0.6
     rb = bias.rb_for_current(2e-6, 1.32, devices)
     assert bias.current_for_rb(rb, 1.32, devices, 2e-6) == pytest.approx(2e-6, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+#  Sizing in fingers
+# ---------------------------------------------------------------------------
+
+def test_fingers_carry_the_current_at_the_gm_id_target():
+    nmos = tables.load("sg13_lv_nmos", "tt_27", TABLES)
+    w_um, fingers, vgs = bias.fingers_for_gm_id(nmos, 1.0, 12.0, 40e-6)
+    assert tables.FINGER_WIDTHS[0] <= w_um <= tables.MAX_FINGER_W
+    device = bias.Device(nmos, w_um, fingers, 1.0)
+    assert device.id(vgs, vgs) == pytest.approx(40e-6, rel=0.01)
+    assert device.gm(vgs, vgs) / device.id(vgs, vgs) == pytest.approx(12.0, rel=0.01)
+
+
+def test_a_large_current_takes_more_fingers_not_wider_ones():
+    nmos = tables.load("sg13_lv_nmos", "tt_27", TABLES)
+    w_small, fingers_small, _ = bias.fingers_for_gm_id(nmos, 1.0, 12.0, 2e-6)
+    w_large, fingers_large, _ = bias.fingers_for_gm_id(nmos, 1.0, 12.0, 400e-6)
+    assert fingers_small == 1 and fingers_large > 1
+    assert w_large <= tables.MAX_FINGER_W
+
+
+def test_a_current_below_the_narrowest_finger_fails():
+    nmos = tables.load("sg13_lv_nmos", "tt_27", TABLES)
+    with pytest.raises(bias.BiasError, match="narrower than"):
+        bias.fingers_for_gm_id(nmos, 0.13, 20.0, 1e-9)

@@ -61,7 +61,14 @@ def measured(tmp_path_factory):
 
 def test_branch_current_matches_prediction(measured):
     values, report = measured
-    assert values["i15"] == pytest.approx(report["branch_ua"] * 1e-6, rel=0.05)
+    assert values["i15"] == pytest.approx(report["branch_drawn_ua"] * 1e-6, rel=0.03)
+
+
+def test_vgs13_matches_prediction(measured):
+    # The tables carry the finger width, so the narrow M13 finger's higher
+    # threshold is in the prediction.
+    values, report = measured
+    assert values["vn_on"] == pytest.approx(report["vgs13_drawn_v"], abs=5e-3)
 
 
 def test_gm13_matches_prediction(measured):

@@ -7,7 +7,7 @@ direct operating point of one kit device
 vg g 0 {vg}
 vd d 0 {vd}
 vb b 0 {vb}
-XM1 d g 0 b {device} w={width}u l={length}u ng=1
+XM1 d g 0 b {device} w={width}u l={length}u ng={fingers}
 .control
 op
 let id_op = abs(i(vd))
