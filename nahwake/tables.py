@@ -85,9 +85,16 @@ MODEL_NAMES = {
     "cgdol": "cgdol",
     "cjs":   "cjs",
     "cjd":   "cjd",
+    "vth":   "vth",
+    "vdss":  "vdss",
 }
 QUANTITIES = tuple(MODEL_NAMES)
-UNITS = {name: ("A/um" if name == "id" else "S/um" if name.startswith("g") else "F/um")
+
+# Threshold and drain saturation voltages belong to the finger, not to a um
+# of width, so they are stored as they are.
+VOLTAGES = frozenset({"vth", "vdss"})
+UNITS = {name: ("V" if name in VOLTAGES else "A/um" if name == "id" else
+                "S/um" if name.startswith("g") else "F/um")
          for name in QUANTITIES}
 
 # Quantities that grow exponentially in weak inversion are interpolated in log.
@@ -212,7 +219,9 @@ def read_sweep(path, device, grid):
     values = {}
     for quantity_index, quantity in enumerate(QUANTITIES):
         columns = [3 + instance * len(QUANTITIES) + quantity_index for instance in range(len(widths))]
-        stacked = np.stack([rows[:, column].reshape(shape) for column in columns]) / widths[:, None, None]
+        stacked = np.stack([rows[:, column].reshape(shape) for column in columns])
+        if quantity not in VOLTAGES:
+            stacked = stacked / widths[:, None, None]
         values[quantity] = stacked.reshape(len(grid.widths), len(grid.lengths), *shape)
     return values
 
@@ -333,7 +342,8 @@ class Table:
         return np.array([index, index + 1]), np.array([1.0 - fraction, fraction])
 
     def lookup(self, quantity, w, l, vgs, vds, vsb):
-        """Value per um of width of one finger of width w."""
+        """Value per um of width of one finger of width w, or the finger's
+        own voltage for vth and vdss."""
         if quantity not in self.data:
             raise TableError(f"unknown quantity {quantity!r}, expected one of {', '.join(QUANTITIES)}")
         brackets = [self._bracket(name, value)
@@ -349,6 +359,8 @@ class Table:
         """Value of a whole device of ng fingers, each of width w."""
         if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
             raise TableError(f"ng must be a whole number of fingers, not {ng!r}")
+        if quantity in VOLTAGES:
+            raise TableError(f"{quantity} is a voltage of the finger, so a device total has no meaning")
         return ng * w * self.lookup(quantity, w, l, vgs, vds, vsb)
 
     def id_per_width(self, w, l, vgs, vds, vsb):

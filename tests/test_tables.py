@@ -39,7 +39,7 @@ def direct_point(folder, device, corner_name, finger, fingers, length, vgs, vds,
         models="\n".join(kit.model_lines(corner)), temp=corner.temp, device=device,
         width=round(finger * fingers, 6), fingers=fingers, length=length,
         vg=sign * vgs, vd=sign * vds, vb=-sign * vsb)
-    return spice.run(deck, folder, ["id_op", "gm_op"], steps=1)
+    return spice.run(deck, folder, ["id_op", "gm_op", "vdss_op"], steps=1)
 
 
 @pytest.mark.parametrize("device, finger, length, vgs, vds, vsb", [
@@ -51,6 +51,7 @@ def test_table_point_matches_direct_op(tiny, tmp_path, device, finger, length, v
     direct = direct_point(tmp_path / "op", device, "tt_27", finger, 1, length, vgs, vds, vsb)
     assert math.isclose(table.total("id", finger, 1, length, vgs, vds, vsb), direct["id_op"], rel_tol=0.01)
     assert math.isclose(table.total("gm", finger, 1, length, vgs, vds, vsb), direct["gm_op"], rel_tol=0.01)
+    assert math.isclose(table.lookup("vdss", finger, length, vgs, vds, vsb), direct["vdss_op"], rel_tol=0.01)
 
 
 def test_table_records_its_origin(tiny):
@@ -222,6 +223,14 @@ def test_finger_width_changes_current_per_um(tiny):
     narrow = table.id_per_width(1.0, 1.0, 0.66, 0.66, 0.0)
     wide = table.id_per_width(5.0, 1.0, 0.66, 0.66, 0.0)
     assert wide > 1.1 * narrow
+
+
+def test_saturation_voltage_is_not_scaled_by_width(tiny, tmp_path):
+    table = Table.load(tiny["sg13_lv_nmos"])
+    vdss = table.lookup("vdss", 5.0, 1.0, 0.66, 0.66, 0.0)
+    assert 0.05 < vdss < 0.66
+    with pytest.raises(TableError, match="voltage of the finger"):
+        table.total("vdss", 5.0, 2, 1.0, 0.66, 0.66, 0.0)
 
 
 @pytest.mark.parametrize("fingers", [0, -2, 1.5, True, "4"])

@@ -12,6 +12,7 @@ XM1 d g 0 b {device} w={width}u l={length}u ng={fingers}
 op
 let id_op = abs(i(vd))
 let gm_op = @n.xm1.n{device}[gm]
-print id_op gm_op
+let vdss_op = @n.xm1.n{device}[vdss]
+print id_op gm_op vdss_op
 .endc
 .end
