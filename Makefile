@@ -8,7 +8,7 @@ BUILD   = build
 
 CELLS   = cgm_bias
 
-.PHONY: all setup tables sizes schematics layouts signoff test xschem clean
+.PHONY: all setup tables tables-accuracy sizes schematics layouts signoff test xschem clean
 
 all: signoff
 
@@ -35,9 +35,13 @@ $(BUILD)/tables/.done: $(BUILD)/.setup nahwake/tables.py nahwake/spice.py nahwak
 	$(PYTHON) -m nahwake.tables --out $(BUILD)/tables --jobs $(JOBS)
 	touch $@
 
+# Lookups against direct operating points between the axis points; not in CI.
+tables-accuracy: tables
+	$(PYTHON) -m nahwake.tables_accuracy --tables $(BUILD)/tables --work $(BUILD)/tables_accuracy --jobs $(JOBS)
+
 sizes: $(BUILD)/sizes/cgm_bias.json
 
-$(BUILD)/sizes/cgm_bias.json: $(BUILD)/tables/.done designs/ldo.toml nahwake/bias.py nahwake/design.py
+$(BUILD)/sizes/cgm_bias.json: $(BUILD)/tables/.done designs/ldo.toml nahwake/bias.py nahwake/design.py nahwake/tables.py
 	$(PYTHON) -m nahwake.bias designs/ldo.toml $(BUILD)/tables $(BUILD)/sizes
 
 schematics: $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice)

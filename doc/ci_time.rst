@@ -11,9 +11,10 @@ CI time
 
 ``.ci/run`` prints the wall time of each part as it ends. The table below
 gives those times from two runs of ``bash .ci/run`` on fresh clones of the
-same commit with an empty HOME: one with all 8 cores of this machine, and one
-held to 2 cores with ``taskset``, where ``nproc`` and so the job count give 2.
-The Python packages were already installed, so set-up took 2 s in both.
+commit that added the drain saturation voltage to the finger-width tables,
+with an empty HOME: one with all 8 cores of this machine, and one held to 2
+cores with ``taskset``, where ``nproc`` and so the job count give 2. The
+Python packages were already installed, so set-up took 1 s in both.
 
 .. list-table::
    :header-rows: 1
@@ -24,16 +25,16 @@ The Python packages were already installed, so set-up took 2 s in both.
      - 2 cores (s)
      - Contents
    * - set-up
-     - 2
-     - 2
+     - 1
+     - 1
      - ``make setup``: pip install of ``requirements.txt``
    * - tables
      - 25
-     - 43
-     - 70 ngspice sweeps, 61 s to 83 s of ngspice CPU time
+     - 58
+     - 70 ngspice sweeps of 40 devices each (5 finger widths, 8 lengths)
    * - sizes
      - 6
-     - 6
+     - 5
      - loop solution and 23 short ngspice operating points
    * - schematics
      - 0
@@ -44,17 +45,24 @@ The Python packages were already installed, so set-up took 2 s in both.
      - 1
      - ``cgm_bias`` and the six primitive samples
    * - tests
-     - 6
-     - 6
-     - ``make test``: 246 pytest cases at the time of these runs
+     - 9
+     - 8
+     - ``make test``: 278 pytest cases
    * - signoff
-     - 7
-     - 10
+     - 6
+     - 9
      - drc, lvs and pex of seven cells, no bench yet
    * - total
-     - 47
-     - 68
+     - 49
+     - 82
      -
+
+The table build is held to one ngspice run per device, corner and VSB, 70 in
+all, because every finger width and length sits on the nodes of one sweep.
+Its ngspice CPU time, which ``python3 -m nahwake.tables`` prints as
+``ngspice_cpu_s``, was 94.0 s in the 2-core run and 92.8 s in a build on 8
+cores of the same commit, against a budget of 2 minutes. Before the finger
+widths were added the 70 sweeps held 7 devices each and took 61 s to 83 s.
 
 2. Against the estimate
 =======================
@@ -73,7 +81,7 @@ estimate.
      - Measured so far
    * - gm/ID tables, pytest, prediction study
      - 10
-     - about 1.6 CPU-min for tables, sizes and pytest, with no prediction
+     - about 1.9 CPU-min for tables, sizes and pytest, with no prediction
        study yet
    * - drc, lvs, pex of both configurations
      - 6

@@ -84,8 +84,8 @@ coverage and is marked open.
      - low
      - NMOS tables run VSB from 0 V to 0.6 V, and a lookup outside the grid
        raises.
-     - Covered: the table tests look up just past each edge of every axis, and
-       each must raise.
+     - Covered: the table tests look up just past each edge of every axis,
+       the finger width included, and each must raise.
    * - R9
      - With M15's source at I RB the 4:1 loop settles about 16% below the
        lecture's current.
@@ -93,12 +93,13 @@ coverage and is marked open.
      - RB is set from the loop solved on the tables with the body effect, and
        the lecture's value is printed beside it.
      - Covered in part: ``make sizes`` solves RB on the tt_27 tables with the
-       body effect (54.29 kOhm for 2 uA) and prints the lecture's values
-       beside it. The seed RB of 1/gm13 (55.27 kOhm) gives 1.946 uA there,
-       2.7% short rather than the finding's 16%, with M15's source at
-       I RB = 0.109 V.
-       ``tests/test_bias_sim.py`` holds the branch current and gm13 against
-       the generated netlist at tt_27 within 5%. Open, step 2: the bias bench.
+       body effect (53.80 kOhm for 2 uA) and prints the lecture's values
+       beside it. The seed RB of 1/gm13 (55.43 kOhm) gives 1.915 uA there,
+       4.3% short rather than the finding's 16%, with M15's source at
+       I RB = 0.108 V.
+       ``tests/test_bias_sim.py`` holds the branch current within 3%, VGS13
+       within 5 mV and gm13 within 5% against a transient of the generated
+       netlist at tt_27. Open, step 2: the bias bench.
    * - R10
      - Leakage can lift a bias without its start-up branch out of the zero
        state within 0.1 us to 30 us.
