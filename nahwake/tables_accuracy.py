@@ -75,6 +75,16 @@ def compare(table_dir, work, jobs):
     return rows
 
 
+def worst(rows, quantity):
+    """The row whose error on quantity is largest in magnitude."""
+    if not rows:
+        raise ValueError("no rows to pick a worst error from")
+    for _, errors in rows:
+        if errors[quantity] != errors[quantity]:
+            raise ValueError(f"an error on {quantity} is not a number")
+    return max(rows, key=lambda row: abs(row[1][quantity]))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m nahwake.tables_accuracy",
                                      description="Compare table lookups with direct ngspice operating points.")
@@ -84,7 +94,7 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
     try:
         rows = compare(arguments.tables, arguments.work, arguments.jobs)
-    except (spice.SpiceError, tables.TableError, kit.KitError) as error:
+    except (spice.SpiceError, tables.TableError, kit.KitError, OSError) as error:
         print(f"tables_accuracy: {error}", file=sys.stderr)
         return 1
     if not rows:
@@ -97,8 +107,8 @@ def main(argv=None):
             group = [(point, errors) for point, errors in rows if point[0] == device and point[4] == target]
             if not group:
                 continue
-            worst_id = max(group, key=lambda row: abs(row[1]["id"]))
-            worst_gm = max(group, key=lambda row: abs(row[1]["gm"]))
+            worst_id = worst(group, "id")
+            worst_gm = worst(group, "gm")
             corner, finger, length, _, vds, vsb = worst_gm[0][1:7]
             print(f"{device}  {target:5.0f}  {len(group):6d}  {worst_id[1]['id'] * 100:+10.2f}  "
                   f"{worst_gm[1]['gm'] * 100:+10.2f}  ({corner}, {finger}, {length}, {vds}, {vsb})")
