@@ -206,12 +206,14 @@ def size(design, tables_dir, run_dir):
     l13 = bias["l_13_um"]
     w13, ng13, vgs13_target = fingers_for_gm_id(nmos, l13, bias["gm_id_13"], current)
 
-    # PMOS mirror, two units a side
+    # PMOS mirror in equal units, which the regulator copies for its own
+    # currents
     lp = bias["l_mirror_um"]
-    wp_unit, ngp, _ = fingers_for_gm_id(pmos, lp, bias["gm_id_mirror"], current / 2)
+    units_per_side = int(bias["mirror_units"])
+    wp_unit, ngp, _ = fingers_for_gm_id(pmos, lp, bias["gm_id_mirror"], current / units_per_side)
 
     def devices(n_table, p_table):
-        return (Device(p_table, wp_unit, 2 * ngp, lp), Device(p_table, wp_unit, 2 * ngp, lp),
+        return (Device(p_table, wp_unit, units_per_side * ngp, lp), Device(p_table, wp_unit, units_per_side * ngp, lp),
                 Device(n_table, w13, ng13, l13), Device(n_table, w13, ratio * ng13, l13))
 
     tt = devices(nmos, pmos)
@@ -259,11 +261,12 @@ def size(design, tables_dir, run_dir):
             row[f"gm13_us_{label}"] = by_corner[2].gm(vgs13, vgs13) * 1e6
         corners.append(row)
 
-    sizes = _devices(w13, ng13, l13, ratio, wp_unit, ngp, lp, units, w_rb, l_rb, l_startup)
+    sizes = _devices(w13, ng13, l13, ratio, wp_unit, ngp, lp, units_per_side, units, w_rb, l_rb, l_startup)
     report = {
         "branch_ua": current * 1e6, "vdd": vdd,
         "w13_um": w13, "l13_um": l13, "ng13": ng13, "vgs13_v": vgs13_target, "ratio": ratio,
         "w_mirror_unit_um": wp_unit, "ng_mirror_unit": ngp, "l_mirror_um": lp,
+        "mirror_units": units_per_side, "mirror_unit_ua": current / units_per_side * 1e6,
         "branch_drawn_ua": current_drawn * 1e6, "vgs13_drawn_v": vgs13_drawn,
         "rb_kohm": rb / 1e3, "rb_drawn_kohm": rb_drawn / 1e3, "rb_units": units, "rb_unit_l_um": l_rb, "rb_w_um": w_rb,
         "gm13_table_us": gm13_table * 1e6, "gm13_lecture_us": gm13_lecture * 1e6,
@@ -274,7 +277,7 @@ def size(design, tables_dir, run_dir):
     return sizes, report
 
 
-def _devices(w13, ng13, l13, ratio, wp, ngp, lp, units, w_rb, l_rb, l_startup):
+def _devices(w13, ng13, l13, ratio, wp, ngp, lp, units_per_side, units, w_rb, l_rb, l_startup):
     """Device list of cgm_bias; w13 and wp are finger widths, w is written as the total."""
     devices = []
 
@@ -287,9 +290,10 @@ def _devices(w13, ng13, l13, ratio, wp, ngp, lp, units, w_rb, l_rb, l_startup):
                         "w": w_rb, "l": l_rb, "role": role})
 
     # Loop core
-    for side in "AB":
-        mos(f"M11{side}", "pmos", "NBIAS", "PBIAS", "VDD", "VDD", wp, lp, ngp, "mirror")
-        mos(f"M12{side}", "pmos", "PBIAS", "PBIAS", "VDD", "VDD", wp, lp, ngp, "mirror")
+    for index in range(units_per_side):
+        unit = chr(ord("A") + index)
+        mos(f"M11{unit}", "pmos", "NBIAS", "PBIAS", "VDD", "VDD", wp, lp, ngp, "mirror")
+        mos(f"M12{unit}", "pmos", "PBIAS", "PBIAS", "VDD", "VDD", wp, lp, ngp, "mirror")
     mos("M13", "nmos", "NBIAS", "NBIAS", "VSS", "VSS", w13, l13, ng13, "core")
     for index in range(ratio):
         mos(f"M15{chr(ord('A') + index)}", "nmos", "PBIAS", "NBIAS", "nrb", "VSS", w13, l13, ng13, "core")
@@ -328,7 +332,7 @@ def report_text(report):
              f"  branch current          {report['branch_ua']:8.3f} uA at {report['vdd']} V",
              f"  M13                     {report['ng13']} x W {report['w13_um']} um  L {report['l13_um']} um",
              f"  M15                     {report['ratio']} units of M13",
-             f"  M11, M12                2 units of {report['ng_mirror_unit']} x W {report['w_mirror_unit_um']} um  L {report['l_mirror_um']} um",
+             f"  M11, M12                {report['mirror_units']} units of {report['ng_mirror_unit']} x W {report['w_mirror_unit_um']} um  L {report['l_mirror_um']} um, {report['mirror_unit_ua']:.3f} uA each",
              f"  VGS13 at gm/ID target   {report['vgs13_v']:8.4f} V",
              f"  with RB as drawn        {report['branch_drawn_ua']:8.3f} uA, VGS13 {report['vgs13_drawn_v']:.4f} V",
              f"  RB from the loop        {report['rb_kohm']:8.3f} kOhm  ({report['rb_units']} x rppd w {report['rb_w_um']} um l {report['rb_unit_l_um']} um, {report['rb_drawn_kohm']:.3f} kOhm drawn)",

@@ -34,6 +34,7 @@ RANGES = {
     ("bias", "l_13_um"):                 (0.13, 4.0),
     ("bias", "gm_id_mirror"):            (3.0, 25.0),
     ("bias", "l_mirror_um"):             (0.13, 4.0),
+    ("bias", "mirror_units"):            (1.0, 8.0),
     ("bias", "rb_w_um"):                 (0.5, 5.0),
     ("bias", "rb_unit_max_um"):          (2.0, 100.0),
     ("bias", "startup_residual_ua"):     (0.01, 1.0),
