@@ -177,6 +177,16 @@ def rppd_resistance(corner, w_um, l_um, folder):
     return spice.run(deck, folder, ["r_ohm"], steps=200)["r_ohm"]
 
 
+def rppd_line(w_um, folder):
+    """Resistance per um of length and of the two heads of an rppd unit at
+    tt_27, from a short and a long unit."""
+    folder = Path(folder)
+    short = rppd_resistance("tt_27", w_um, 2.0, folder / "short")
+    long = rppd_resistance("tt_27", w_um, 12.0, folder / "long")
+    per_um = (long - short) / 10.0
+    return per_um, short - 2.0 * per_um
+
+
 def pullup_current(corner, vdd, l_um, folder):
     """Saturation current of the start-up pull-up, gate at VSS and drain near VSS."""
     deck = _deck("start-up pull-up current", corner,
@@ -228,10 +238,7 @@ def size(design, tables_dir, run_dir):
 
     # RB as equal rppd units
     w_rb = bias["rb_w_um"]
-    r_short = rppd_resistance("tt_27", w_rb, 2.0, run_dir / "rb_short")
-    r_long = rppd_resistance("tt_27", w_rb, 12.0, run_dir / "rb_long")
-    per_um = (r_long - r_short) / 10.0
-    heads = r_short - 2.0 * per_um
+    per_um, heads = rppd_line(w_rb, run_dir / "rb")
     total_l = (rb - heads) / per_um
     units = max(1, math.ceil(total_l / bias["rb_unit_max_um"]))
     l_rb = _snap((rb / units - heads) / per_um)

@@ -26,6 +26,7 @@ RANGES = {
     ("reference", "vref_active"):        (0.3, 0.9),
     ("reference", "vref_retention"):     (0.3, 0.9),
     ("divider", "r1_over_r2"):           (0.1, 2.0),
+    ("divider", "r_total_kohm"):         (10.0, 1000.0),
     ("load", "iload_min"):               (1e-7, 1e-2),
     ("load", "iload_max"):               (1e-7, 1e-2),
     ("bias", "ratio"):                   (1.5, 16.0),
@@ -38,7 +39,34 @@ RANGES = {
     ("bias", "rb_w_um"):                 (0.5, 5.0),
     ("bias", "rb_unit_max_um"):          (2.0, 100.0),
     ("bias", "startup_residual_ua"):     (0.01, 1.0),
+    ("amplifier", "tail_units"):         (1.0, 32.0),
+    ("amplifier", "source_units"):       (1.0, 32.0),
+    ("amplifier", "gm_id_input"):        (5.0, 28.0),
+    ("amplifier", "l_input_um"):         (0.13, 4.0),
+    ("amplifier", "gm_id_tail"):         (5.0, 28.0),
+    ("amplifier", "l_tail_um"):          (0.13, 4.0),
+    ("amplifier", "gm_id_cascode"):      (5.0, 28.0),
+    ("amplifier", "l_cascode_um"):       (0.13, 4.0),
+    ("amplifier", "gm_id_mirror"):       (5.0, 28.0),
+    ("amplifier", "l_mirror_um"):        (0.13, 4.0),
+    ("amplifier", "saturation_margin_v"): (0.0, 0.2),
+    ("pass", "current_margin"):          (1.0, 3.0),
+    ("pass", "l_min_um"):                (0.13, 4.0),
+    ("pass", "l_max_um"):                (0.13, 4.0),
+    ("pass", "fingers_min"):             (1.0, 200.0),
+    ("pass", "fingers_max"):             (1.0, 200.0),
+    ("loop", "cl_unit_um"):              (5.0, 100.0),
+    ("loop", "cl_units"):                (1.0, 100.0),
+    ("loop", "cc_unit_um"):              (5.0, 100.0),
+    ("loop", "cc_units_min"):            (1.0, 200.0),
+    ("loop", "cc_units_max"):            (1.0, 200.0),
+    ("loop", "pm_target_deg"):           (45.0, 90.0),
+    ("loop", "psrr_margin_db"):          (0.0, 20.0),
 }
+
+# Keys that count devices, fingers or units must be whole numbers.
+WHOLE = {key for key in RANGES if key[1].endswith(("_units", "_min", "_max")) and key[0] in ("amplifier", "pass", "loop")}
+WHOLE |= {("bias", "mirror_units"), ("pass", "fingers_min"), ("pass", "fingers_max")}
 
 
 def _number(data, section, key, source):
@@ -52,6 +80,8 @@ def _number(data, section, key, source):
     low, high = RANGES[(section, key)]
     if not low <= value <= high:
         raise DesignError(f"{source}: {section}.{key} = {value} lies outside {low} to {high}")
+    if (section, key) in WHOLE and value != int(value):
+        raise DesignError(f"{source}: {section}.{key} = {value} must be a whole number")
     return float(value)
 
 
@@ -102,4 +132,8 @@ def read(path):
     reference = design["reference"]
     if reference["vref_retention"] >= reference["vref_active"]:
         raise DesignError(f"{source}: reference.vref_retention must lie below reference.vref_active")
+    for section, low, high in (("pass", "l_min_um", "l_max_um"), ("pass", "fingers_min", "fingers_max"),
+                               ("loop", "cc_units_min", "cc_units_max")):
+        if design[section][low] > design[section][high]:
+            raise DesignError(f"{source}: {section}.{low} to {section}.{high} is a reversed range")
     return design
