@@ -102,8 +102,12 @@ def symbol(cell, ports, generator="nahwake.xschem"):
 #  Netlist
 # ---------------------------------------------------------------------------
 
-def netlist(schematic_path, out_dir, home):
-    """Netlist a schematic as a subcircuit with the kit's xschemrc, into out_dir."""
+def netlist(schematic_path, out_dir, home, subcircuit=True):
+    """Netlist a schematic with the kit's xschemrc, into out_dir.
+
+    A cell is written as a subcircuit; a testbench (subcircuit False) is
+    written as a top level, with the cells it instantiates after it.
+    """
     schematic_path, out_dir, home = Path(schematic_path).resolve(), Path(out_dir).resolve(), Path(home).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
@@ -114,14 +118,23 @@ def netlist(schematic_path, out_dir, home):
     target = out_dir / (schematic_path.stem + ".spice")
     target.unlink(missing_ok=True)
     done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile),
-                           "--tcl", "set undo_type memory; set top_is_subckt 1",
+                           "--tcl", f"set undo_type memory; set top_is_subckt {1 if subcircuit else 0}",
                            "-o", str(out_dir), str(schematic_path)],
                           cwd=schematic_path.parent, env=environment, capture_output=True, text=True)
     if done.returncode != 0 or not target.is_file():
         raise XschemError(f"xschem did not netlist {schematic_path.name} (exit {done.returncode}): {done.stderr.strip()[-400:]}")
     text = target.read_text()
-    if f".subckt {schematic_path.stem} " not in text or "\n.ends" not in text:
+    lines = [line.strip().lower() for line in text.splitlines()]
+    if subcircuit and (f".subckt {schematic_path.stem} " not in text or "\n.ends" not in text):
         raise XschemError(f"{target.name} holds no subcircuit {schematic_path.stem}")
+    if not subcircuit and (any(line.startswith(f".subckt {schematic_path.stem.lower()} ") for line in lines)
+                           or ".end" not in lines):
+        raise XschemError(f"{target.name} is not a top level that ends in .end")
+
+    # xschem writes a symbol it cannot find as a comment and exits 0.
+    missing = [line for line in text.splitlines() if "IS MISSING" in line]
+    if missing:
+        raise XschemError(f"{target.name}: {missing[0].lstrip('* ').strip()}")
     for line in done.stdout.splitlines() + done.stderr.splitlines():
         if "error" in line.lower() or "not found" in line.lower():
             raise XschemError(f"xschem: {line.strip()}")
@@ -140,10 +153,17 @@ def write(sizes_path, xschem_dir, netlist_dir, home):
     return netlist(sch, netlist_dir, home)
 
 
+def main(argv):
+    if len(argv) == 4 and argv[0] == "--top":
+        return netlist(argv[1], argv[2], argv[3], subcircuit=False)
+    if len(argv) == 4:
+        return write(*argv)
+    raise SystemExit("usage: python3 -m nahwake.xschem SIZES.json XSCHEM_DIR NETLIST_DIR HOME_DIR\n"
+                     "       python3 -m nahwake.xschem --top TESTBENCH.sch NETLIST_DIR HOME_DIR")
+
+
 if __name__ == "__main__":
-    if len(sys.argv) != 5:
-        sys.exit("usage: python3 -m nahwake.xschem SIZES.json XSCHEM_DIR NETLIST_DIR HOME_DIR")
     try:
-        print(write(*sys.argv[1:]))
-    except (XschemError, OSError, KeyError, json.JSONDecodeError) as error:
+        print(main(sys.argv[1:]))
+    except (XschemError, OSError, KeyError, json.JSONDecodeError, kit.KitError) as error:
         sys.exit(f"xschem: {error}")
