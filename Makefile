@@ -1,5 +1,5 @@
 # ===========================================================================
-#  Makefile               Tables, sizes, schematics, layouts and sign-off
+#  Makefile               Tables, sizes, schematics, layouts, benches and sign-off
 # ===========================================================================
 
 PYTHON ?= python3
@@ -8,7 +8,7 @@ BUILD   = build
 
 CELLS   = cgm_bias
 
-.PHONY: all setup tables tables-accuracy sizes schematics layouts signoff test xschem clean
+.PHONY: all setup tables tables-accuracy sizes schematics layouts benches signoff test xschem clean
 
 all: signoff
 
@@ -59,20 +59,32 @@ $(BUILD)/gds/cgm_bias.gds: $(BUILD)/sizes/cgm_bias.json $(wildcard nahwake/layou
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) -m nahwake.layout.cgm_bias $< $@
 
-# The committed schematics and symbols in xschem/ are copies of the built
-# ones; signoff's rebuilt check holds them equal.
-xschem: schematics
+# The committed testbench is netlisted, with the committed cgm_bias symbol.
+# signoff replaces the cell's copy in the deck with the netlist under test.
+benches: $(BUILD)/benches/bias.sch $(BUILD)/benches/bias.spice
+
+$(BUILD)/benches/bias.sch: $(BUILD)/sizes/cgm_bias.json benches/bias.py nahwake/xschem.py
+	$(PYTHON) -m benches.bias write $< $@
+
+$(BUILD)/benches/bias.spice: benches/bias.sch xschem/cgm_bias.sym xschem/cgm_bias.sch nahwake/xschem.py
+	$(PYTHON) -m nahwake.xschem --top $< $(BUILD)/benches $(BUILD)/home
+
+# The committed schematics and symbols in xschem/ and the testbench in
+# benches/ are copies of the built ones; signoff's rebuilt check holds them
+# equal.
+xschem: schematics $(BUILD)/benches/bias.sch
 	cp $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).sch $(BUILD)/xschem/$(cell).sym) xschem/
+	cp $(BUILD)/benches/bias.sch benches/
 
 # ---------------------------------------------------------------------------
 #  Sign-off and tests
 # ---------------------------------------------------------------------------
 
-signoff: schematics layouts
+signoff: schematics layouts benches
 	signoff run signoff/ldo.toml
 
-# The tests read the tables, the sizes and the generated netlist.
-test: $(BUILD)/.setup schematics
+# The tests read the tables, the sizes and the generated netlists.
+test: $(BUILD)/.setup schematics benches
 	$(PYTHON) -m pytest -q tests
 
 clean:
