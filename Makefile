@@ -39,10 +39,14 @@ $(BUILD)/tables/.done: $(BUILD)/.setup nahwake/tables.py nahwake/spice.py nahwak
 tables-accuracy: tables
 	$(PYTHON) -m nahwake.tables_accuracy --tables $(BUILD)/tables --work $(BUILD)/tables_accuracy --jobs $(JOBS)
 
-sizes: $(BUILD)/sizes/cgm_bias.json
+sizes: $(BUILD)/sizes/cgm_bias.json $(BUILD)/sizes/ldo.json
 
 $(BUILD)/sizes/cgm_bias.json: $(BUILD)/tables/.done designs/ldo.toml nahwake/bias.py nahwake/design.py nahwake/tables.py
 	$(PYTHON) -m nahwake.bias designs/ldo.toml $(BUILD)/tables $(BUILD)/sizes
+
+# The regulator's cells: error_amp, pass_device, divider, ccomp, cload and ldo
+$(BUILD)/sizes/ldo.json: $(BUILD)/sizes/cgm_bias.json nahwake/regulator.py nahwake/loop.py
+	$(PYTHON) -m nahwake.regulator designs/ldo.toml $(BUILD)/tables $(BUILD)/sizes/cgm_bias_report.json $(BUILD)/sizes
 
 schematics: $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice)
 

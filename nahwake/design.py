@@ -50,6 +50,7 @@ RANGES = {
     ("amplifier", "gm_id_mirror"):       (5.0, 28.0),
     ("amplifier", "l_mirror_um"):        (0.13, 4.0),
     ("amplifier", "saturation_margin_v"): (0.0, 0.2),
+    ("amplifier", "gain_floor"):         (10.0, 10000.0),
     ("pass", "current_margin"):          (1.0, 3.0),
     ("pass", "l_min_um"):                (0.13, 4.0),
     ("pass", "l_max_um"):                (0.13, 4.0),
@@ -61,6 +62,7 @@ RANGES = {
     ("loop", "cc_units_min"):            (1.0, 200.0),
     ("loop", "cc_units_max"):            (1.0, 200.0),
     ("loop", "pm_target_deg"):           (45.0, 90.0),
+    ("loop", "rz_kohm"):                 (1.0, 100.0),
     ("loop", "psrr_margin_db"):          (0.0, 20.0),
 }
 

@@ -22,8 +22,8 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 PASS_FINGER_UM   = 5.0       # pass device finger, inside the tables' axis
 PULLUP_W_UM      = 1.0
 PULLUP_L_UM      = 0.5
-STACK_L_UM       = 4.0       # each device of a cascode-bias diode stack
-STACK_MAX        = 6
+RAIL_LENGTHS     = (1.0, 2.0, 4.0)   # rail-side devices of a cascode bias
+RAIL_COUNT_MAX   = 4
 WIRE_F           = 20e-15    # wiring on the pass gate and the tap, before layout
 RPPD_W_UM        = 0.5
 VDS_PROBE        = 0.3       # drain voltage at which a device is first sized
@@ -75,21 +75,27 @@ def vdss(table, size, vgs, vds, vsb=0.0):
     return table.lookup("vdss", size.w, size.l, vgs, vds, vsb)
 
 
-def stack_gate(table, size, count, current):
-    """Gate voltage of count equal devices in series with one gate, the top
-    one diode-connected, carrying current."""
-    def top_error(gate):
+def stack_gate(table, sizes, current):
+    """Gate voltage of devices in series that share one gate, from the rail
+    to the diode-connected top one, carrying current."""
+    devices = [device(table, size) for size in sizes]
+
+    def surplus(gate):
+        # Each lower device takes the drain voltage that carries the current,
+        # which stays below its own VGS while the device above conducts.
         source = 0.0
-        for index in range(count - 1):
+        for unit in devices[:-1]:
             vgs = gate - source
-            drain = brentq(lambda vds: device(table, size).id(vgs, vds, source) - current,
-                           1e-6, min(vgs, tables.VOLTAGE_MAX), xtol=1e-7)
-            source += drain
+            if vgs <= 0 or unit.id(vgs, vgs, source) <= current:
+                return -current
+            source += brentq(lambda vds: unit.id(vgs, vds, source) - current, 1e-6, vgs, xtol=1e-7)
         vgs = gate - source
-        if vgs <= 0:
-            return -current
-        return device(table, size).id(vgs, vgs, source) - current
-    return brentq(top_error, 0.05, 1.3, xtol=1e-6)
+        return devices[-1].id(vgs, vgs, source) - current
+
+    high = min(tables.VOLTAGE_MAX, 1.3)
+    if surplus(high) < 0:
+        raise RegulatorError(f"a stack of {len(sizes)} devices cannot carry {current * 1e6:.3g} uA below {high} V")
+    return brentq(surplus, 0.05, high, xtol=1e-6)
 
 
 # ---------------------------------------------------------------------------
@@ -139,10 +145,12 @@ class Amplifier:
     cascode_p:   Mos
     cascode_n:   Mos
     mirror_n:    Mos
-    stack_n:     Mos
-    stack_n_count: int
-    stack_p:     Mos
-    stack_p_count: int
+    rail_n:      Mos           # NMOS cascode bias, devices in series at VSS
+    rail_n_count: int
+    replica_n:   Mos           # and the cascode's replica above them
+    rail_p:      Mos
+    rail_p_count: int
+    replica_p:   Mos
     targets:     dict = field(default_factory=dict)
 
 
@@ -164,35 +172,63 @@ def size_amplifier(design, tt, bias_report):
     cascode_n = fingers_for(tt.nmos, amp["l_cascode_um"], amp["gm_id_cascode"], fold, vsb=0.15)
     mirror_n = fingers_for(tt.nmos, amp["l_mirror_um"], amp["gm_id_mirror"], fold, vds=0.2)
 
-    # Cascode biases: a diode stack whose gate puts the device below the
-    # cascode at its own saturation voltage plus the margin.
+    # Cascode biases: the cascode's replica at the bias unit's current
+    # stands on a narrower rail-side device with the same gate. Both sit in
+    # weak inversion, so the rail-side drain voltage is a multiple of the
+    # thermal voltage, and it tracks the saturation voltage of the device
+    # under the cascode over temperature.
     margin = amp["saturation_margin_v"]
     vdd = design["supply"]["vdd_typ"]
     vgs1 = vgs_for(tt.nmos, mirror_n, fold, 0.2)
     vds1 = vdss(tt.nmos, mirror_n, vgs1, 0.2) + margin
-    vbnc = vds1 + vgs_for(tt.nmos, cascode_n, fold, VDS_PROBE, vds1)
     source_p = Mos(unit_p.w, unit_p.ng * source_units, unit_p.l)
     vsg1 = vgs_for(tt.pmos, source_p, fold + half, 0.2)
     vsd1 = vdss(tt.pmos, source_p, vsg1, 0.2) + margin
-    vsgc = vsd1 + vgs_for(tt.pmos, cascode_p, fold, VDS_PROBE, vsd1)
-    stack_n, count_n = size_stack(tt.nmos, vbnc, unit_current, "NMOS cascode bias")
-    stack_p, count_p = size_stack(tt.pmos, vsgc, unit_current, "PMOS cascode bias")
-    targets = {"vds_mirror_v": vds1, "vbnc_v": vbnc, "vsd_source_v": vsd1, "vbpc_from_vdd_v": vsgc, "vdd": vdd}
+    replica_n = scaled(cascode_n, unit_current / fold)
+    replica_p = scaled(cascode_p, unit_current / fold)
+    rail_n, count_n = size_rail(tt.nmos, cascode_n, replica_n, fold, unit_current, vds1, "NMOS cascode bias")
+    rail_p, count_p = size_rail(tt.pmos, cascode_p, replica_p, fold, unit_current, vsd1, "PMOS cascode bias")
+    targets = {"vds_mirror_v": vds1, "vsd_source_v": vsd1, "vdd": vdd}
     return Amplifier(unit_p, unit_tail, tail_units, source_units, pair, cascode_p, cascode_n, mirror_n,
-                     stack_n, count_n, stack_p, count_p, targets)
+                     rail_n, count_n, replica_n, rail_p, count_p, replica_p, targets)
 
 
-def size_stack(table, target, current, label):
-    """Fewest devices of STACK_L_UM, and their width, whose stack gate sits
-    at target."""
+def scaled(size, ratio):
+    """A device of the same finger length carrying ratio of the current, as
+    one finger of the scaled total width."""
+    narrow = 0.5
+    w_um = max(bias._snap(size.total_w * ratio), narrow)
+    if w_um > tables.MAX_FINGER_W:
+        fingers = math.ceil(w_um / tables.MAX_FINGER_W)
+        return Mos(bias._snap(w_um / fingers), fingers, size.l)
+    return Mos(w_um, 1, size.l)
+
+
+def cascode_drop(table, cascode, replica, rail, count, fold, unit):
+    """Drain voltage of the device under the cascode, set by the bias stack,
+    and the stack's gate."""
+    gate = stack_gate(table, [rail] * count + [replica], unit)
+    top = min(gate - 0.02, float(table.axes["vsb"][-1]))
+    return brentq(lambda x: gate - vgs_for(table, cascode, fold, VDS_PROBE, x) - x, 1e-3, top, xtol=1e-6), gate
+
+
+def size_rail(table, cascode, replica, fold, unit, target, label):
+    """Rail-side devices of the cascode bias: the fewest in series, then the
+    shortest length and the width, that put the drain under the cascode at
+    target."""
     narrow = float(table.axes["w"][0])
-    for count in range(1, STACK_MAX + 1):
-        if stack_gate(table, Mos(narrow, 1, STACK_L_UM), count, current) < target:
-            continue
-        w_um = brentq(lambda w: stack_gate(table, Mos(w, 1, STACK_L_UM), count, current) - target,
-                      narrow, tables.MAX_FINGER_W, xtol=1e-4)
-        return Mos(max(bias._snap(w_um), narrow), 1, STACK_L_UM), count
-    raise RegulatorError(f"{label}: {STACK_MAX} devices of L {STACK_L_UM} um do not reach {target:.3f} V")
+    for count in range(1, RAIL_COUNT_MAX + 1):
+        for length in RAIL_LENGTHS:
+            def error(w_um):
+                return cascode_drop(table, cascode, replica, Mos(w_um, 1, length), count, fold, unit)[0] - target
+            try:
+                low, high = error(tables.MAX_FINGER_W), error(narrow)
+            except (ValueError, RegulatorError, tables.OutsideGrid, bias.BiasError):
+                continue
+            if low <= 0 <= high:
+                w_um = brentq(error, narrow, tables.MAX_FINGER_W, xtol=1e-4)
+                return Mos(max(bias._snap(w_um), narrow), 1, length), count
+    raise RegulatorError(f"{label}: no rail-side stack puts the drain under the cascode at {target:.3f} V")
 
 
 # ---------------------------------------------------------------------------
@@ -210,17 +246,13 @@ def amplifier_state(amp, state, vdd, vref, supply):
 
     # Bias lines
     vbt = vgs_for(n, amp.unit_tail, unit, None)
-    vbnc = stack_gate(n, amp.stack_n, amp.stack_n_count, unit)
-    vbpc = vdd - stack_gate(p, amp.stack_p, amp.stack_p_count, unit)
     vsg1 = device(p, source_p).vgs_for(fold + half, 0.2)
-
-    # NMOS stack: the mirror's drain follows the cascode's source
     vgs_mirror = vgs_for(n, amp.mirror_n, fold, 0.2)
-    vds1 = brentq(lambda x: vbnc - vgs_for(n, amp.cascode_n, fold, 0.3, x) - x, 1e-3, vbnc - 0.05)
+    vds1, vbnc = cascode_drop(n, amp.cascode_n, amp.replica_n, amp.rail_n, amp.rail_n_count, fold, unit)
     vgs_cn = vbnc - vds1
-    # PMOS stack: the source's drain follows the cascode's source
-    vsd1 = brentq(lambda x: (vdd - vbpc) - vgs_for(p, amp.cascode_p, fold, 0.3, x) - x, 1e-3, vdd - vbpc - 0.05)
-    vsg_cp = vdd - vbpc - vsd1
+    vsd1, vsg_bias = cascode_drop(p, amp.cascode_p, amp.replica_p, amp.rail_p, amp.rail_p_count, fold, unit)
+    vbpc = vdd - vsg_bias
+    vsg_cp = vsg_bias - vsd1
 
     # Input pair and tail
     vs_pair = brentq(lambda x: vref - vgs_for(n, amp.pair, half, 0.4, x) - x, 1e-3, vref - 0.05)
@@ -300,32 +332,82 @@ def divider_current(design, state, vout):
     return vout / (design["divider"]["r_total_kohm"] * 1e3 * state.r_factor)
 
 
-def window(design, states, amp, size):
-    """Margins of the pass gate against the amplifier's range, per corner and
-    supply end: 'heavy' (gate at 1 mA with the margin above the lowest
-    output), 'light' (the least external load) and 'no_load' (the divider
-    alone, the lightest load)."""
-    supply, load = design["supply"], design["load"]
-    vout = design["reference"]["vref_active"] * (1 + design["divider"]["r1_over_r2"])
-    margin = design["pass"]["current_margin"]
-    rows = []
+def usable_range(amp, state, vdd, op, floor):
+    """Lowest and highest output at which Gma Roa is still floor. Near the
+    rails the output devices leave saturation and the gain falls, but the
+    loop holds VOUT while the gain stays above the floor."""
+    def excess(out):
+        gma, roa, _, _ = output_resistance(amp, state, vdd, op, out)
+        return math.log(gma * roa / floor)
+
+    middle = (op["out_low"] + op["out_high"]) / 2
+    if excess(middle) < 0:
+        raise RegulatorError(f"{state.name} {vdd} V: Gma Roa is below {floor:g} even at {middle:.3f} V")
+    low_end, high_end = op["vds_mirror"] + 0.005, vdd - op["vsd_source"] - 0.005
+    low = low_end if excess(low_end) >= 0 else brentq(excess, low_end, middle, xtol=1e-5)
+    high = high_end if excess(high_end) >= 0 else brentq(excess, middle, high_end, xtol=1e-5)
+    return low, high
+
+
+def amplifier_ranges(design, states, amp):
+    """Output ranges of the amplifier per corner and supply end, in active
+    mode and in retention; they do not depend on the pass device."""
+    supply, reference = design["supply"], design["reference"]
+    floor = design["amplifier"]["gain_floor"]
+    ranges = {}
     for name, state in states.items():
         for vdd in (supply["vdd_min"], supply["vdd_max"]):
-            op = amplifier_state(amp, state, vdd, design["reference"]["vref_active"], supply)
-            divider = divider_current(design, state, vout)
-            heavy = pass_gate(state, size, margin * (load["iload_max"] + divider), vdd, vout)
-            light = pass_gate(state, size, load["iload_min"] + divider, vdd, vout)
-            idle = pass_gate(state, size, divider, vdd, vout)
-            at_low = device(state.pmos, size).id(vdd - op["out_low"], vdd - vout)
-            rows.append({
-                "corner": name, "vdd": vdd, "out_low": op["out_low"], "out_high": op["out_high"],
-                "gate_heavy": heavy, "gate_light": light, "gate_no_load": idle,
-                "heavy": -math.inf if heavy is None else heavy - op["out_low"],
-                "light": op["out_high"] - light,
-                "no_load": op["out_high"] - idle,
-                "current_margin": at_low / (load["iload_max"] + divider),
-            })
+            op = amplifier_state(amp, state, vdd, reference["vref_active"], supply)
+            retention = amplifier_state(amp, state, vdd, reference["vref_retention"], supply)
+            ranges[(name, vdd)] = {"op": op, "retention": retention,
+                                   "usable": usable_range(amp, state, vdd, op, floor),
+                                   "usable_retention": usable_range(amp, state, vdd, retention, floor)}
+    return ranges
+
+
+def window(design, states, ranges, size):
+    """Margins of the pass gate per corner and supply end: 'heavy' (the gate
+    at the heaviest load with the current margin, above the amplifier's
+    lowest output), 'light' (the least external load), 'no_load' (the
+    divider alone, the lightest load) and 'retention' (the divider alone at
+    the retention voltage), each against the range where Gma Roa stays above
+    the gain floor and, under 'strict_' keys, the range with every device
+    saturated."""
+    load, reference = design["load"], design["reference"]
+    gain = 1 + design["divider"]["r1_over_r2"]
+    vout, vout_retention = reference["vref_active"] * gain, reference["vref_retention"] * gain
+    margin = design["pass"]["current_margin"]
+    rows = []
+    for (name, vdd), entry in ranges.items():
+        state, op, retention = states[name], entry["op"], entry["retention"]
+        low, high = entry["usable"]
+        high_retention = entry["usable_retention"][1]
+        divider = divider_current(design, state, vout)
+        gates = {
+            "heavy":     pass_gate(state, size, margin * (load["iload_max"] + divider), vdd, vout),
+            "light":     pass_gate(state, size, load["iload_min"] + divider, vdd, vout),
+            "no_load":   pass_gate(state, size, divider, vdd, vout),
+            "retention": pass_gate(state, size, divider_current(design, state, vout_retention), vdd, vout_retention),
+        }
+        row = {"corner": name, "vdd": vdd, "out_low": op["out_low"], "out_high": op["out_high"],
+               "usable_low": low, "usable_high": high, "usable_high_retention": high_retention,
+               **{f"gate_{key}": value for key, value in gates.items()}}
+        heavy = gates["heavy"]
+        row["heavy"] = -math.inf if heavy is None else heavy - low
+        row["strict_heavy"] = -math.inf if heavy is None else heavy - op["out_low"]
+        for key, top, strict_top in (("light", high, op["out_high"]), ("no_load", high, op["out_high"]),
+                                     ("retention", high_retention, retention["out_high"])):
+            row[key] = top - gates[key]
+            row[f"strict_{key}"] = strict_top - gates[key]
+        row["current_margin"] = (device(state.pmos, size).id(vdd - low, vdd - vout)
+                                 / (load["iload_max"] + divider))
+        rows.append(row)
     return rows
+
+
+# The window that sizes the pass device; retention is printed beside it,
+# because no vreg row holds VOUT in retention.
+WINDOW_KEYS = ("heavy", "light", "no_load")
 
 
 def worst_row(rows, key):
@@ -338,29 +420,34 @@ def worst_row(rows, key):
     return min(rows, key=lambda row: row[key])
 
 
+def window_score(rows):
+    """The least margin of a window, with the key and row that set it."""
+    worst = [(worst_row(rows, key)[key], key, worst_row(rows, key)) for key in WINDOW_KEYS]
+    return min(worst, key=lambda entry: entry[0])
+
+
 def choose_pass(design, states, amp):
-    """Length and finger count whose worst heavy and light margins are the
-    largest; fails when none is positive."""
+    """Length and finger count whose least window margin is the largest;
+    fails when even that margin is negative."""
     choice = design["pass"]
     lengths = [length for length in tables.LENGTHS if choice["l_min_um"] <= length <= choice["l_max_um"]]
+    if not lengths:
+        raise RegulatorError("no pass device length lies inside pass.l_min_um to pass.l_max_um")
+    ranges = amplifier_ranges(design, states, amp)
     tried = []
     for length in lengths:
         for fingers in range(int(choice["fingers_min"]), int(choice["fingers_max"]) + 1):
             size = Mos(PASS_FINGER_UM, fingers, length)
-            rows = window(design, states, amp, size)
-            score = min(worst_row(rows, "heavy")["heavy"], worst_row(rows, "light")["light"])
-            tried.append((score, size, rows))
-    if not tried:
-        raise RegulatorError("no pass device length lies inside pass.l_min_um to pass.l_max_um")
+            rows = window(design, states, ranges, size)
+            tried.append((window_score(rows)[0], size, rows))
     score, size, rows = max(tried, key=lambda entry: entry[0])
     if score < 0:
-        heavy, light = worst_row(rows, "heavy"), worst_row(rows, "light")
+        _, key, row = window_score(rows)
         raise RegulatorError(
             f"the pass-gate window is empty: the best pass device ({size.ng} x {size.w} um, L {size.l} um) "
-            f"misses by {-score * 1e3:.1f} mV (heavy load at {heavy['corner']} {heavy['vdd']} V: "
-            f"{heavy['heavy'] * 1e3:+.1f} mV, light load at {light['corner']} {light['vdd']} V: "
-            f"{light['light'] * 1e3:+.1f} mV)")
-    return size, rows
+            f"misses by {-score * 1e3:.1f} mV, at the {key.replace('_', ' ')} gate of {row['corner']} "
+            f"{row['vdd']} V")
+    return size, rows, ranges
 
 
 # ---------------------------------------------------------------------------
@@ -379,6 +466,17 @@ def size_divider(design, run_dir):
     return {"w_um": RPPD_W_UM, "l_um": length, "unit_kohm": unit / 1e3}
 
 
+def size_rz(design, run_dir):
+    """Rz in series with Cc as one rppd unit."""
+    target = design["loop"]["rz_kohm"] * 1e3
+    per_um, heads = bias.rppd_line(RPPD_W_UM, Path(run_dir) / "rz")
+    length = bias._snap((target - heads) / per_um)
+    if length < 2 * RPPD_W_UM:
+        raise RegulatorError(f"Rz = {target / 1e3:g} kOhm is shorter than two squares of rppd")
+    value = bias.rppd_resistance("tt_27", RPPD_W_UM, length, Path(run_dir) / "rz_unit")
+    return {"w_um": RPPD_W_UM, "l_um": length, "ohm": value}
+
+
 # ---------------------------------------------------------------------------
 #  Loop
 # ---------------------------------------------------------------------------
@@ -392,7 +490,7 @@ def cmim_capacitance(w_um, l_um, corner):
     return CAP_FACTOR[kit.corner(corner).cap] * area * w_um * l_um + perimeter * 2 * (w_um + l_um)
 
 
-def loop_case(design, state, amp, size, divider, vdd, vout, iload, cc, cl_units):
+def loop_case(design, state, amp, size, divider, vdd, vout, iload, cc, cl_units, rz_ohm):
     """Small-signal loop elements of one case, from the tables."""
     vref = vout / (1 + design["divider"]["r1_over_r2"])
     op = amplifier_state(amp, state, vdd, vref, design["supply"])
@@ -414,12 +512,12 @@ def loop_case(design, state, amp, size, divider, vdd, vout, iload, cc, cl_units)
     params = loop.LoopParams(
         gma=gma, roa=roa, c1=c_out + WIRE_F, cgs1=total("cgs") + total("cgsol"),
         cgd1=total("cgd") + total("cgdol"), gm1=total("gm"), gds1=total("gds"),
-        rl=math.inf if iload == 0 else vout / iload, cl=cl, cc=cc, rz=0.0,
+        rl=math.inf if iload == 0 else vout / iload, cl=cl, cc=cc, rz=rz_ohm * state.r_factor,
         r1=r_unit, r2=2 * r_unit, ctap=pair_cap + WIRE_F, cff=0.0, amp_supply_gain=supply_gain)
     return params, {"gate": gate, "op": op}
 
 
-def loop_cases(design, states, amp, size, divider, cc, cl_units):
+def loop_cases(design, states, amp, size, divider, cc, cl_units, rz_ohm):
     """Every corner, supply end, load and mode of the phase-margin row."""
     supply, reference = design["supply"], design["reference"]
     gain = 1 + design["divider"]["r1_over_r2"]
@@ -430,5 +528,303 @@ def loop_cases(design, states, amp, size, divider, cc, cl_units):
                 loads = (0.0, design["load"]["iload_min"], design["load"]["iload_max"]) if mode == "active" else (0.0,)
                 for iload in loads:
                     key = f"{name} {vdd:.2f} V {mode} {iload * 1e6:g} uA"
-                    cases[key] = loop_case(design, state, amp, size, divider, vdd, vref * gain, iload, cc, cl_units)
+                    cases[key] = loop_case(design, state, amp, size, divider, vdd, vref * gain, iload, cc, cl_units,
+                                           rz_ohm)
     return cases
+
+
+def loop_figures(params, cc):
+    """Phase margin with Cc and with Cc/2, and PSRR, of one case."""
+    from dataclasses import replace
+    full = loop.margins(replace(params, cc=cc))
+    try:
+        half = loop.margins(replace(params, cc=cc / 2)).pm_deg
+    except loop.LoopError:
+        half = math.nan
+    rejection = [loop.psrr_db(replace(params, cc=cc), frequency) for frequency in PSRR_FREQUENCIES]
+    return {"l0_db": full.l0_db, "ugf_hz": full.ugf_hz, "pm_deg": full.pm_deg, "pm_half_deg": half,
+            "psrr_10k_db": rejection[0], "psrr_1m_db": rejection[1],
+            "lecture_poles_hz": loop.lecture_poles(replace(params, cc=cc)),
+            "two_node_poles_hz": loop.two_node(replace(params, cc=cc)).poles_hz,
+            "poles_hz": full.poles_hz}
+
+
+# ---------------------------------------------------------------------------
+#  Current budget
+# ---------------------------------------------------------------------------
+
+def current_budget(design, states, amp, bias_report, divider):
+    """Supply current less the load, per corner and supply end, by branch."""
+    supply = design["supply"]
+    vout = design["reference"]["vref_active"] * (1 + design["divider"]["r1_over_r2"])
+    rows = []
+    for name, state in states.items():
+        for vdd in (supply["vdd_min"], supply["vdd_max"]):
+            unit = state.unit(vdd, supply)
+            residual = bias_report["startup_residual_tt_ua" if name == "tt_27" else "startup_residual_ff85_ua"] * 1e-6
+            branches = {
+                "bias_core":        2 * unit * bias_report["mirror_units"],
+                "startup_residual": residual,
+                "amplifier":        (2 * amp.source_units) * unit,
+                "bias_lines":       3 * unit,
+                "divider":          vout / (3 * divider["unit_kohm"] * 1e3 * state.r_factor),
+            }
+            rows.append({"corner": name, "vdd": vdd, **{key: value * 1e6 for key, value in branches.items()},
+                         "total": sum(branches.values()) * 1e6})
+    return rows
+
+
+# ---------------------------------------------------------------------------
+#  Sizing
+# ---------------------------------------------------------------------------
+
+def size(design, tables_dir, bias_report, run_dir):
+    """Sizes of every regulator cell and the report; nothing is written."""
+    states = corner_states(design, tables_dir, bias_report)
+    amp = size_amplifier(design, states["tt_27"], bias_report)
+    pass_size, rows, ranges = choose_pass(design, states, amp)
+    divider = size_divider(design, run_dir)
+    zero = size_rz(design, run_dir)
+
+    # Loop elements of every case, and the smallest Cc of whole units that
+    # keeps the worst case at the target margin
+    looping = design["loop"]
+    cl_units = int(looping["cl_units"])
+    cc_unit = cmim_capacitance(looping["cc_unit_um"], looping["cc_unit_um"], "tt_27")
+    cases = loop_cases(design, states, amp, pass_size, divider, cc_unit, cl_units, zero["ohm"])
+    params = {key: value[0] for key, value in cases.items()}
+    counts = list(range(int(looping["cc_units_min"]), int(looping["cc_units_max"]) + 1))
+    by_corner = {}
+    for key, value in params.items():
+        factor = CAP_FACTOR[kit.corner(key.split()[0]).cap]
+        by_corner[key] = (value, factor)
+    choice = None
+    misses = []
+    for count in counts:
+        try:
+            figures = {key: loop_figures(value, count * cc_unit * factor) for key, (value, factor) in by_corner.items()}
+        except loop.LoopError as error:
+            misses.append(f"{count} units: {error}")
+            continue
+        worst_case, worst_pm = loop.worst({key: entry["pm_deg"] for key, entry in figures.items()}, lambda value: value)
+        if worst_pm >= looping["pm_target_deg"]:
+            choice = (count, figures, worst_case, worst_pm)
+            break
+        misses.append(f"{count} units: {worst_pm:.1f} degrees at {worst_case}")
+    if choice is None:
+        raise RegulatorError(f"no Cc of {counts[0]} to {counts[-1]} units gives {looping['pm_target_deg']:g} degrees "
+                             f"at every case; last: {misses[-1] if misses else 'none'}")
+    cc_units, figures, worst_case, worst_pm = choice
+
+    budget = current_budget(design, states, amp, bias_report, divider)
+    sizes = cells(design, amp, pass_size, divider, cc_units, cl_units, zero)
+    report = {
+        "amplifier": {key: (value.__dict__ if isinstance(value, Mos) else value) for key, value in amp.__dict__.items()},
+        "pass": pass_size.__dict__, "window": rows,
+        "ranges": [{"corner": name, "vdd": vdd, "out_low": entry["op"]["out_low"], "out_high": entry["op"]["out_high"],
+                    "usable_low": entry["usable"][0], "usable_high": entry["usable"][1],
+                    "margins": entry["op"]["margins"], "retention_margins": entry["retention"]["margins"],
+                    "gma_roa": gain_at_middle(amp, states[name], vdd, entry["op"])}
+                   for (name, vdd), entry in ranges.items()],
+        "divider": divider, "rz": zero, "cc_units": cc_units, "cc_unit_f": cc_unit, "cl_units": cl_units,
+        "cl_f": cl_units * cmim_capacitance(looping["cl_unit_um"], looping["cl_unit_um"], "tt_27"),
+        "loop": figures, "loop_worst_case": worst_case, "loop_worst_pm_deg": worst_pm,
+        "budget": budget,
+        "loop_params": {key: value.__dict__ for key, value in params.items()},
+    }
+    return sizes, report
+
+
+def gain_at_middle(amp, state, vdd, op):
+    gma, roa, _, _ = output_resistance(amp, state, vdd, op, (op["out_low"] + op["out_high"]) / 2)
+    return gma * roa
+
+
+# ---------------------------------------------------------------------------
+#  Cells
+# ---------------------------------------------------------------------------
+
+class _Cell:
+    def __init__(self, name, ports, directions):
+        self.sizes = {"cell": name, "ports": list(ports), "ports_dir": dict(zip(ports, directions)), "devices": []}
+
+    def mos(self, name, kind, d, g, s, b, size, role, fingers=None):
+        fingers = size.ng if fingers is None else fingers
+        self.sizes["devices"].append({"name": name, "kind": kind, "pins": {"d": d, "g": g, "s": s, "b": b},
+                                      "w": round(size.w * fingers, 4), "l": size.l, "ng": fingers, "role": role})
+
+    def res(self, name, one, two, body, w, l, role):
+        self.sizes["devices"].append({"name": name, "kind": "rppd", "pins": {"1": one, "2": two, "bn": body},
+                                      "w": w, "l": l, "role": role})
+
+    def cap(self, name, plus, minus, side, role):
+        self.sizes["devices"].append({"name": name, "kind": "cap_cmim", "pins": {"plus": plus, "minus": minus},
+                                      "w": side, "l": side, "role": role})
+
+    def cell(self, name, child, pins, role):
+        self.sizes["devices"].append({"name": name, "kind": "cell", "cell": child, "pins": dict(pins), "role": role})
+
+
+def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
+    """Sizes documents of the regulator's cells, children first."""
+    n, p = "nmos", "pmos"
+
+    # Error amplifier
+    amp_cell = _Cell("error_amp", ("VDD", "VSS", "PBIAS", "TAP", "VREF", "OUT"),
+                     ("inout", "inout", "in", "in", "in", "out"))
+    a = amp_cell
+    a.mos("MPT", p, "vbt", "PBIAS", "VDD", "VDD", amp.unit_p, "bias")
+    a.mos("MTD", n, "vbt", "vbt", "VSS", "VSS", amp.unit_tail, "tail")
+    a.mos("MT", n, "nt", "vbt", "VSS", "VSS", amp.unit_tail, "tail", amp.unit_tail.ng * amp.tail_units)
+    a.mos("M2A", n, "fa", "TAP", "nt", "VSS", amp.pair, "pair")
+    a.mos("M2B", n, "fb", "VREF", "nt", "VSS", amp.pair, "pair")
+    for side, drain in (("A", "fa"), ("B", "fb")):
+        a.mos(f"MP1{side}", p, drain, "PBIAS", "VDD", "VDD", amp.unit_p, "source", amp.unit_p.ng * amp.source_units)
+    a.mos("MP2A", p, "da", "vbpc", "fa", "VDD", amp.cascode_p, "cascode")
+    a.mos("MP2B", p, "OUT", "vbpc", "fb", "VDD", amp.cascode_p, "cascode")
+    a.mos("MN2A", n, "da", "vbnc", "sa", "VSS", amp.cascode_n, "cascode")
+    a.mos("MN2B", n, "OUT", "vbnc", "sb", "VSS", amp.cascode_n, "cascode")
+    a.mos("MN1A", n, "sa", "da", "VSS", "VSS", amp.mirror_n, "mirror")
+    a.mos("MN1B", n, "sb", "da", "VSS", "VSS", amp.mirror_n, "mirror")
+
+    # Cascode biases: rail-side devices in series under the cascode replica
+    a.mos("MPX", p, "vbnc", "PBIAS", "VDD", "VDD", amp.unit_p, "bias")
+    source = "VSS"
+    for index in range(amp.rail_n_count):
+        drain = f"bn{index + 1}"
+        a.mos(f"MBN{index + 1}", n, drain, "vbnc", source, "VSS", amp.rail_n, "bias")
+        source = drain
+    a.mos("MBNR", n, "vbnc", "vbnc", source, "VSS", amp.replica_n, "bias")
+    a.mos("MTX", n, "vbpc", "vbt", "VSS", "VSS", amp.unit_tail, "bias")
+    source = "VDD"
+    for index in range(amp.rail_p_count):
+        drain = f"bp{index + 1}"
+        a.mos(f"MBP{index + 1}", p, drain, "vbpc", source, "VDD", amp.rail_p, "bias")
+        source = drain
+    a.mos("MBPR", p, "vbpc", "vbpc", source, "VDD", amp.replica_p, "bias")
+
+    # Pass device and its gate pull-up for EN low
+    pass_cell = _Cell("pass_device", ("VDD", "GATE", "VOUT", "EN"), ("inout", "in", "out", "in"))
+    pass_cell.mos("M1", p, "VOUT", "GATE", "VDD", "VDD", pass_size, "pass")
+    pass_cell.mos("MPU", p, "GATE", "EN", "VDD", "VDD", Mos(PULLUP_W_UM, 1, PULLUP_L_UM), "pullup")
+
+    # Divider: R1 one unit, R2 two units, with a dummy at each end
+    div = _Cell("divider", ("VSENSE", "TAP", "VSS"), ("in", "out", "inout"))
+    w_r, l_r = divider["w_um"], divider["l_um"]
+    div.res("RDA", "VSS", "VSS", "VSS", w_r, l_r, "dummy")
+    div.res("R1", "VSENSE", "TAP", "VSS", w_r, l_r, "divider")
+    div.res("R2A", "TAP", "mid", "VSS", w_r, l_r, "divider")
+    div.res("R2B", "mid", "VSS", "VSS", w_r, l_r, "divider")
+    div.res("RDB", "VSS", "VSS", "VSS", w_r, l_r, "dummy")
+
+    # Cc as cap_cmim units in series with Rz, whose end at the plates'
+    # junction carries the bottom plates
+    ccomp = _Cell("ccomp", ("PLUS", "MINUS", "VSS"), ("inout", "inout", "inout"))
+    for index in range(cc_units):
+        ccomp.cap(f"C{index + 1}", "PLUS", "cz", design["loop"]["cc_unit_um"], "cc")
+    ccomp.res("RZ", "cz", "MINUS", "VSS", zero["w_um"], zero["l_um"], "rz")
+    cload = _Cell("cload", ("PLUS", "MINUS"), ("inout", "inout"))
+    for index in range(cl_units):
+        cload.cap(f"C{index + 1}", "PLUS", "MINUS", design["loop"]["cl_unit_um"], "cl")
+
+    # The block; the MIM top plates face the pass gate and VOUT, so that
+    # the bottom plates' substrate capacitance sits on VOUT and VSS
+    top = _Cell("ldo", ("VDD", "VSS", "EN", "VREF", "VOUT", "VSENSE"), ("inout", "inout", "in", "in", "out", "in"))
+    top.cell("XBIAS", "cgm_bias", {"VDD": "VDD", "VSS": "VSS", "EN": "EN", "NBIAS": "nbias", "PBIAS": "pbias"}, "bias")
+    top.cell("XAMP", "error_amp", {"VDD": "VDD", "VSS": "VSS", "PBIAS": "pbias", "TAP": "tap", "VREF": "VREF",
+                                   "OUT": "gate"}, "amplifier")
+    top.cell("XPASS", "pass_device", {"VDD": "VDD", "GATE": "gate", "VOUT": "VOUT", "EN": "EN"}, "pass")
+    top.cell("XDIV", "divider", {"VSENSE": "VSENSE", "TAP": "tap", "VSS": "VSS"}, "divider")
+    top.cell("XCC", "ccomp", {"PLUS": "gate", "MINUS": "VOUT", "VSS": "VSS"}, "cc")
+    top.cell("XCL", "cload", {"PLUS": "VOUT", "MINUS": "VSS"}, "cl")
+    return [amp_cell.sizes, pass_cell.sizes, div.sizes, ccomp.sizes, cload.sizes, top.sizes]
+
+
+# ---------------------------------------------------------------------------
+#  Report
+# ---------------------------------------------------------------------------
+
+def report_text(report):
+    amp, window_rows = report["amplifier"], report["window"]
+    pass_size = report["pass"]
+    lines = ["ldo sizing", "",
+             f"pass device      {pass_size['ng']} x W {pass_size['w']} um  L {pass_size['l']} um",
+             f"divider unit     rppd w {report['divider']['w_um']} um l {report['divider']['l_um']} um, "
+             f"{report['divider']['unit_kohm']:.3f} kOhm (R1 one unit, R2 two)",
+             f"Rz               rppd w {report['rz']['w_um']} um l {report['rz']['l_um']} um, {report['rz']['ohm'] / 1e3:.3f} kOhm",
+             f"Cc               {report['cc_units']} units, {report['cc_units'] * report['cc_unit_f'] * 1e12:.3f} pF at tt_27",
+             f"CL               {report['cl_units']} units, {report['cl_f'] * 1e12:.3f} pF at tt_27", ""]
+    for key in ("pair", "unit_tail", "cascode_p", "cascode_n", "mirror_n", "unit_p", "rail_n", "replica_n",
+                "rail_p", "replica_p"):
+        size = amp[key]
+        lines.append(f"{key:<16} {size['ng']} x W {size['w']} um  L {size['l']} um")
+    lines += [f"tail             {amp['tail_units']} units, sources {amp['source_units']} units a side",
+              f"bias stacks      {amp['rail_n_count']} NMOS and {amp['rail_p_count']} PMOS rail-side devices", ""]
+
+    lines.append("Amplifier range (V): strict with every device saturated, usable down to the gain floor")
+    lines.append("corner    vdd   strict low  strict high  usable low  usable high  Gma Roa")
+    for row in report["ranges"]:
+        lines.append(f"{row['corner']:<8} {row['vdd']:.2f}   {row['out_low']:9.3f}  {row['out_high']:11.3f}  "
+                     f"{row['usable_low']:10.3f}  {row['usable_high']:11.3f}  {row['gma_roa']:7.0f}")
+    lines += ["", "Saturation margins at the middle of the range (mV), active and in retention"]
+    names = list(report["ranges"][0]["margins"])
+    lines.append("corner    vdd   " + " ".join(f"{name:>16}" for name in names))
+    for row in report["ranges"]:
+        lines.append(f"{row['corner']:<8} {row['vdd']:.2f}   " + " ".join(f"{row['margins'][name] * 1e3:16.0f}" for name in names))
+        lines.append(f"{'':8} ret.   " + " ".join(f"{row['retention_margins'][name] * 1e3:16.0f}" for name in names))
+
+    lines += ["", "Pass-gate window margins (mV), usable range and strict range in parentheses"]
+    lines.append("corner    vdd   heavy          light          no load        retention      I at low / 1 mA")
+    for row in window_rows:
+        cells_text = "  ".join(f"{row[key] * 1e3:+6.0f} ({row['strict_' + key] * 1e3:+5.0f})" for key in
+                               ("heavy", "light", "no_load", "retention"))
+        lines.append(f"{row['corner']:<8} {row['vdd']:.2f}   {cells_text}   {row['current_margin']:.2f}")
+
+    lines += ["", f"Loop (lecture's two poles and the node solution), worst margin {report['loop_worst_pm_deg']:.1f} deg "
+              f"at {report['loop_worst_case']}"]
+    lines.append("case                              L(0) dB  fpa Hz     fpL Hz     p1 Hz      p2 Hz      UGF Hz     PM   PM Cc/2  PSRR 10k  1M")
+    for key, entry in report["loop"].items():
+        lecture = entry["lecture_poles_hz"]
+        poles = [abs(value) for value in entry["two_node_poles_hz"]]
+        lines.append(f"{key:<33} {entry['l0_db']:7.1f}  {lecture[0]:9.3g}  {lecture[1]:9.3g}  {poles[0]:9.3g}  "
+                     f"{poles[1]:9.3g}  {entry['ugf_hz']:9.3g}  {entry['pm_deg']:5.1f}  {entry['pm_half_deg']:6.1f}  "
+                     f"{entry['psrr_10k_db']:8.1f}  {entry['psrr_1m_db']:4.1f}")
+
+    lines += ["", "Quiescent current (uA), supply less load"]
+    lines.append("corner    vdd   bias core  start-up  amplifier  bias lines  divider  total")
+    for row in report["budget"]:
+        lines.append(f"{row['corner']:<8} {row['vdd']:.2f}   {row['bias_core']:9.2f}  {row['startup_residual']:8.2f}  "
+                     f"{row['amplifier']:9.2f}  {row['bias_lines']:10.2f}  {row['divider']:7.2f}  {row['total']:5.2f}")
+    return "\n".join(lines) + "\n"
+
+
+def main(argv):
+    if len(argv) != 4:
+        raise SystemExit("usage: python3 -m nahwake.regulator DESIGN.toml TABLES_DIR BIAS_REPORT.json OUT_DIR")
+    design_path, tables_dir, bias_path, out_dir = argv
+    out_dir = Path(out_dir)
+    try:
+        design = design_file.read(design_path)
+        bias_report = json.loads(Path(bias_path).read_text())
+        sizes, report = size(design, tables_dir, bias_report, out_dir / "runs")
+    except (ValueError, KeyError, spice.SpiceError, OSError, loop.LoopError) as error:
+        raise SystemExit(f"regulator: {error}")
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for cell in sizes:
+        (out_dir / f"{cell['cell']}.json").write_text(json.dumps(cell, indent=1) + "\n")
+    (out_dir / "ldo_report.json").write_text(json.dumps(report, indent=1, default=_plain) + "\n")
+    text = report_text(report)
+    (out_dir / "ldo_report.txt").write_text(text)
+    print(text, end="")
+
+
+def _plain(value):
+    if isinstance(value, complex):
+        return {"re": value.real, "im": value.imag}
+    if isinstance(value, float) and not math.isfinite(value):
+        return str(value)
+    raise TypeError(f"{type(value).__name__} is not JSON")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

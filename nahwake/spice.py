@@ -54,10 +54,13 @@ ERROR_PATTERNS = tuple(re.compile(text, re.IGNORECASE) for text in (
 ))
 
 # Gmin and source stepping are steps of the operating-point homotopy, so their
-# failure is reported again by ngspice if the last step fails too.
+# failure is reported again by ngspice if the last step fails too. The rppd
+# model's vmax check is 9.9e9 V, which only a Newton step of that homotopy
+# overshoots; a real solution past it would fail to converge and be caught.
 HARMLESS_PATTERNS = tuple(re.compile(text, re.IGNORECASE) for text in (
     r"^\s*warning:\s+(dynamic |true )?gmin stepping failed\s*$",
     r"^\s*warning:\s+source stepping failed\s*$",
+    r"^\s*OSDI\(debug\) \S+\.nr\d+: WARNING: V\(i[12],c\) voltage is greater than specified by vmax\s*$",
 ))
 
 STEP_LIMIT = re.compile(r"condition met:\s*stop\s+after", re.IGNORECASE)
