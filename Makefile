@@ -6,7 +6,13 @@ PYTHON ?= python3
 JOBS   ?= $(shell nproc)
 BUILD   = build
 
-CELLS   = cgm_bias
+# Every cell with a schematic, and the cells drawn on their own. A cell's
+# sizes file is $(BUILD)/sizes/<cell>.json.
+CELLS        = cgm_bias
+LAYOUT_CELLS = cgm_bias
+
+SIZES_FILES = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
+NETLISTS    = $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice)
 
 .PHONY: all setup tables tables-accuracy sizes schematics layouts signoff test xschem clean
 
@@ -39,17 +45,19 @@ $(BUILD)/tables/.done: $(BUILD)/.setup nahwake/tables.py nahwake/spice.py nahwak
 tables-accuracy: tables
 	$(PYTHON) -m nahwake.tables_accuracy --tables $(BUILD)/tables --work $(BUILD)/tables_accuracy --jobs $(JOBS)
 
-sizes: $(BUILD)/sizes/cgm_bias.json
+sizes: $(SIZES_FILES)
 
 $(BUILD)/sizes/cgm_bias.json: $(BUILD)/tables/.done designs/ldo.toml nahwake/bias.py nahwake/design.py nahwake/tables.py
 	$(PYTHON) -m nahwake.bias designs/ldo.toml $(BUILD)/tables $(BUILD)/sizes
 
-schematics: $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice)
+# One writer run covers every cell, so each child is written before the
+# cells that instantiate it are netlisted.
+schematics: $(NETLISTS)
 
-$(BUILD)/xschem/%.spice: $(BUILD)/sizes/%.json nahwake/xschem.py
-	$(PYTHON) -m nahwake.xschem $< $(BUILD)/xschem $(BUILD)/xschem $(BUILD)/home
+$(NETLISTS) &: $(SIZES_FILES) nahwake/xschem.py
+	$(PYTHON) -m nahwake.xschem $(SIZES_FILES) $(BUILD)/xschem $(BUILD)/xschem $(BUILD)/home
 
-layouts: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/samples/.done
+layouts: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/samples/.done
 
 $(BUILD)/samples/.done: $(BUILD)/.setup $(wildcard nahwake/layout/*.py)
 	$(PYTHON) -m nahwake.layout.samples $(BUILD)/gds $(BUILD)/samples
