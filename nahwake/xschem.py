@@ -72,6 +72,8 @@ def check_sizes(sizes, source="sizes"):
     cell = sizes.get("cell")
     if not isinstance(cell, str) or not NAME.fullmatch(cell):
         raise XschemError(f"{source}: cell name {cell!r} is not a plain identifier")
+    if cell.lower() in MODELS.values():
+        raise XschemError(f"{source}: cell name {cell!r} is the name of a kit device")
 
     ports = sizes.get("ports")
     if not isinstance(ports, list) or not ports or not all(isinstance(port, str) and NET.fullmatch(port) for port in ports):
@@ -308,16 +310,21 @@ def expected_line(device, cells):
     return ["X" + name, *nets, MODELS[kind], *size]
 
 
+def _missing_symbols(text, source):
+    for line in text.splitlines():
+        if "IS MISSING" in line:
+            raise XschemError(f"{source}: a symbol was not found: {' '.join(line.lstrip('* ').split())}")
+
+
 def subcircuits(text, source):
     """Ports and device lines of every subcircuit of a netlist, in file order."""
+    _missing_symbols(text, source)
     if not text.endswith("\n"):
         raise XschemError(f"{source}: the file is cut off, its last line has no line end")
     blocks, current = {}, None
     statements = []
     for line in text.splitlines():
         stripped = line.strip()
-        if "IS MISSING" in stripped:
-            raise XschemError(f"{source}: a symbol was not found: {stripped.lstrip('* ').strip()}")
         if not stripped or stripped.startswith("*"):
             continue
         if stripped.startswith("+") and statements:
@@ -329,10 +336,10 @@ def subcircuits(text, source):
         words = statement.split()
         keyword = words[0].lower()
         if keyword == ".subckt":
-            if current is not None:
-                raise XschemError(f"{source}: subcircuit {words[1]} begins inside {current}")
             if len(words) < 2:
                 raise XschemError(f"{source}: a .subckt line names no subcircuit")
+            if current is not None:
+                raise XschemError(f"{source}: subcircuit {words[1]} begins inside {current}")
             current = words[1]
             if current in blocks:
                 raise XschemError(f"{source}: subcircuit {current} is defined twice")
@@ -351,8 +358,12 @@ def subcircuits(text, source):
 
 
 def check_netlist(text, top, cells=None, source=None):
-    """Raise XschemError unless the netlist holds top first, every child once, and, with
-    cells given, exactly the devices and ports of their sizes."""
+    """Subcircuits of the netlist of top, checked against the sizes of its cells if given.
+
+    Every subcircuit must be defined once and hold devices, with top first.
+    With cells given, the subcircuits must be exactly top and the cells below
+    it, each with the ports and device lines that its sizes give.
+    """
     source = source or f"{top}.spice"
     blocks = subcircuits(text, source)
     if not blocks or next(iter(blocks)) != top:
@@ -367,8 +378,8 @@ def check_netlist(text, top, cells=None, source=None):
     missing, extra = sorted(expected - set(blocks)), sorted(set(blocks) - expected)
     if missing or extra:
         raise XschemError(f"{source}: subcircuits missing {missing or 'none'}, not in the sizes {extra or 'none'}")
-    for name in sorted(expected):
-        block, sizes = blocks[name], cells[name]
+    for name, block in blocks.items():
+        sizes = cells[name]
         if block["ports"] != sizes["ports"]:
             raise XschemError(f"{source}: subcircuit {name} has ports {' '.join(block['ports'])}, "
                               f"the sizes give {' '.join(sizes['ports'])}")
@@ -376,7 +387,7 @@ def check_netlist(text, top, cells=None, source=None):
         if len(found) != len(block["lines"]):
             raise XschemError(f"{source}: subcircuit {name} names a device twice")
         wanted = {line[0]: line for line in (expected_line(device, cells) for device in sizes["devices"])}
-        for device in sorted(set(found) | set(wanted)):
+        for device in list(wanted) + [other for other in found if other not in wanted]:
             if found.get(device) != wanted.get(device):
                 have = " ".join(found[device]) if device in found else "no line"
                 want = " ".join(wanted[device]) if device in wanted else "no device"
@@ -415,12 +426,18 @@ def netlist(schematic_path, out_dir, home, cells=None):
     done = subprocess.run(["xschem", "-n", "-s", "-q", "-x", "--rcfile", str(rcfile), "--tcl", tcl,
                            "-o", str(out_dir), str(schematic_path)],
                           cwd=schematic_path.parent, env=environment, capture_output=True, text=True)
-    if done.returncode != 0 or not target.is_file():
+    if not target.is_file():
         raise XschemError(f"xschem did not netlist {schematic_path.name} (exit {done.returncode}): {done.stderr.strip()[-400:]}")
+
+    # A symbol that is not found is written as a comment, with exit 0 or 10.
+    text = target.read_text()
+    _missing_symbols(text, target.name)
+    if done.returncode != 0:
+        raise XschemError(f"xschem exited {done.returncode} on {schematic_path.name}: {done.stderr.strip()[-400:]}")
     for line in done.stdout.splitlines() + done.stderr.splitlines():
         if "error" in line.lower() or "not found" in line.lower():
             raise XschemError(f"xschem: {line.strip()}")
-    check_netlist(target.read_text(), schematic_path.stem, cells, target.name)
+    check_netlist(text, schematic_path.stem, cells, target.name)
     return target
 
 
