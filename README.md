@@ -39,6 +39,6 @@ The Python packages are numpy, scipy, sympy, klayout and pytest, all from PyPI (
 | `xschem/` | generated schematics and symbols, copied from `build/xschem` by `make xschem` |
 | `signoff/` | `ldo.toml`, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table, gm/ID tables and CI time |
+| `doc/` | design review table, gm/ID tables, sizes files and CI time |
 
 Everything is built into `build/`, which is never committed.
