@@ -209,6 +209,12 @@ def test_missing_child_schematic_fails(built, tmp_path):
         xschem.netlist(tmp_path / "xschem" / "top.sch", tmp_path / "netlist", tmp_path / "home")
 
 
+def test_folder_that_the_library_path_cannot_carry_fails(built, tmp_path):
+    shutil.copytree(built / "xschem", tmp_path / "two words")
+    with pytest.raises(XschemError, match="library path cannot carry"):
+        xschem.netlist(tmp_path / "two words" / "top.sch", tmp_path / "netlist", tmp_path / "home")
+
+
 def test_xschem_that_exits_zero_without_a_netlist_fails(built, tmp_path, monkeypatch):
     fake = tmp_path / "bin" / "xschem"
     fake.parent.mkdir()
