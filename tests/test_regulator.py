@@ -1,0 +1,187 @@
+# ===========================================================================
+#  test_regulator.py      Regulator sizing, window and current budget
+# ===========================================================================
+
+import json
+import math
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from nahwake import design, kit, regulator, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+GOOD = ROOT / "designs" / "ldo.toml"
+SIZES = ROOT / "build" / "sizes"
+NETLIST = ROOT / "build" / "xschem" / "ldo.spice"
+
+
+def built(path):
+    if not path.is_file():
+        pytest.fail(f"{path.relative_to(ROOT)} is missing: run make sizes schematics first")
+    return path
+
+
+@pytest.fixture(scope="module")
+def report():
+    return json.loads(built(SIZES / "ldo_report.json").read_text())
+
+
+@pytest.fixture(scope="module")
+def sized():
+    bias_report = json.loads(built(SIZES / "cgm_bias_report.json").read_text())
+    chosen = design.read(GOOD)
+    states = regulator.corner_states(chosen, ROOT / "build" / "tables", bias_report)
+    amp = regulator.size_amplifier(chosen, states["tt_27"], bias_report)
+    return chosen, states, amp
+
+
+def variant(tmp_path, old, new):
+    text = GOOD.read_text()
+    assert re.search(old, text, re.M), old
+    path = tmp_path / "ldo.toml"
+    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
+    return path
+
+
+# ---------------------------------------------------------------------------
+#  Pass-gate window
+# ---------------------------------------------------------------------------
+
+def test_window_of_a_too_narrow_pass_device_is_empty(sized):
+    chosen, states, amp = sized
+    narrow = dict(chosen, **{"pass": dict(chosen["pass"], fingers_min=4.0, fingers_max=4.0)})
+    with pytest.raises(regulator.RegulatorError, match="window is empty.*heavy"):
+        regulator.choose_pass(narrow, states, amp)
+
+
+def test_window_of_a_too_wide_pass_device_is_empty(sized):
+    chosen, states, amp = sized
+    wide = dict(chosen, **{"pass": dict(chosen["pass"], l_min_um=0.13, l_max_um=0.13,
+                                        fingers_min=60.0, fingers_max=60.0)})
+    with pytest.raises(regulator.RegulatorError, match="window is empty.*(light|no load)"):
+        regulator.choose_pass(wide, states, amp)
+
+
+def test_chosen_pass_device_holds_the_window(report):
+    for row in report["window"]:
+        for key in regulator.WINDOW_KEYS:
+            assert row[key] > 0, (row["corner"], row["vdd"], key)
+        assert row["current_margin"] >= 1.5
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_worst_row_is_the_same_in_either_order(order):
+    rows = [{"corner": "ss_0", "heavy": 0.030}, {"corner": "ff_85", "heavy": 0.012},
+            {"corner": "tt_27", "heavy": 0.050}][::order]
+    assert regulator.worst_row(rows, "heavy")["corner"] == "ff_85"
+
+
+@pytest.mark.parametrize("rows", [[], [{"corner": "ss_0"}], [{"corner": "ss_0", "heavy": math.nan}]])
+def test_worst_row_of_missing_figures_fails(rows):
+    with pytest.raises(regulator.RegulatorError):
+        regulator.worst_row(rows, "heavy")
+
+
+# ---------------------------------------------------------------------------
+#  Amplifier
+# ---------------------------------------------------------------------------
+
+def test_amplifier_gain_at_every_corner_and_supply(report):
+    assert len(report["ranges"]) == 2 * len(kit.CORNER_NAMES)
+    for row in report["ranges"]:
+        assert row["gma_roa"] >= 300, (row["corner"], row["vdd"])
+
+
+def test_cascode_biases_hold_the_devices_under_the_cascodes(report):
+    # The bias stacks put the sources and the NMOS mirror at their own
+    # saturation voltage plus the margin at every corner.
+    for row in report["ranges"]:
+        for device in ("source", "mirror", "tail", "pair"):
+            assert row["margins"][device] > 0, (row["corner"], row["vdd"], device)
+
+
+def test_stack_gate_of_one_diode_equals_its_vgs(sized):
+    _, states, amp = sized
+    table = states["tt_27"].nmos
+    gate = regulator.stack_gate(table, [amp.unit_tail], 0.5e-6)
+    assert gate == pytest.approx(regulator.vgs_for(table, amp.unit_tail, 0.5e-6, None), abs=1e-4)
+
+
+def test_stack_gate_rises_with_each_device(sized):
+    _, states, amp = sized
+    table = states["tt_27"].nmos
+    one = regulator.stack_gate(table, [amp.rail_n, amp.replica_n], 0.5e-6)
+    two = regulator.stack_gate(table, [amp.rail_n, amp.rail_n, amp.replica_n], 0.5e-6)
+    assert two > one > regulator.stack_gate(table, [amp.replica_n], 0.5e-6)
+
+
+# ---------------------------------------------------------------------------
+#  Current budget against the netlist
+# ---------------------------------------------------------------------------
+
+DC_DECK = """ldo quiescent current at {corner}, {vdd} V
+{models}
+.temp {temp}
+.include {netlist}
+VDD vdd 0 {vdd}
+VM vdd vddx 0
+VREF vref 0 0.6
+X1 vddx 0 vddx vref vout vout ldo
+IL vout 0 {iload}
+.nodeset v(vout)=0.9 v(x1.gate)={gate} v(x1.pbias)={pbias}
+.control
+op
+let iq_ua = (i(vm) - {iload}) * 1e6
+let vout_v = v(vout)
+print iq_ua vout_v
+.endc
+.end
+"""
+
+
+def test_current_budget_matches_the_netlist_at_ff_85(report, tmp_path):
+    corner, vdd = "ff_85", 1.32
+    deck = DC_DECK.format(corner=corner, vdd=vdd, models="\n".join(kit.model_lines(corner)),
+                          temp=kit.corner(corner).temp, netlist=built(NETLIST), iload=1e-3,
+                          gate=vdd - 0.6, pbias=vdd - 0.35)
+    measured = spice.run(deck, tmp_path / "dc", ["iq_ua", "vout_v"], steps=10)
+    estimate = next(row for row in report["budget"] if row["corner"] == corner and row["vdd"] == vdd)
+    assert measured["iq_ua"] == pytest.approx(estimate["total"], rel=0.05)
+    assert measured["vout_v"] == pytest.approx(0.9, abs=0.027)
+
+
+# ---------------------------------------------------------------------------
+#  Design file and command line
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("old, new, message", [
+    (r"^fingers_min .*$", "fingers_min    = 50", "reversed range"),
+    (r"^tail_units .*$", "tail_units          = 7.5", "whole number"),
+    (r"^gain_floor .*$", "", "missing key amplifier.gain_floor"),
+    (r"^rz_kohm .*$", "rz_kohm        = 500.0", "outside"),
+])
+def test_bad_regulator_keys_fail(tmp_path, old, new, message):
+    with pytest.raises(design.DesignError, match=message):
+        design.read(variant(tmp_path, old, new))
+
+
+def test_bad_design_writes_no_regulator_sizes(tmp_path):
+    out = tmp_path / "sizes"
+    done = subprocess.run([sys.executable, "-m", "nahwake.regulator",
+                           str(variant(tmp_path, r"^fingers_min .*$", "fingers_min    = 50")),
+                           str(ROOT / "build" / "tables"), str(built(SIZES / "cgm_bias_report.json")), str(out)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "regulator:" in done.stderr
+    assert not out.exists()
+
+
+def test_missing_bias_report_fails(tmp_path):
+    done = subprocess.run([sys.executable, "-m", "nahwake.regulator", str(GOOD), str(ROOT / "build" / "tables"),
+                           str(tmp_path / "absent.json"), str(tmp_path / "sizes")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0 and "regulator:" in done.stderr
