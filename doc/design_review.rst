@@ -39,38 +39,48 @@ coverage and is marked open.
      - high
      - The 90 kOhm divider is the minimum load, and phase_margin also runs at
        no external load.
-     - Open, step 2: phase_margin at 0, 10 uA and 1 mA, and an stb case in
-       retention.
+     - Covered in part: the divider is 90 kOhm of rppd (R1 one 30 kOhm unit,
+       R2 two), and the stb bench runs phase_margin at 0, 10 uA and 1 mA and
+       the project row phase_margin_retention on the schematic. Open, step
+       3: settle with the SRAM rail model.
    * - R3
      - Iq reaches 42 uA to 58 uA at ff_85, 1.32 V and 1 mA once the sense
        branch and corner scaling are counted.
      - high
      - The budget is kept per corner with the sense branch as its own line and
        a sense-to-tail gain of at least 3.
-     - Open, step 2: iq row and the tool's estimate against dc at ff_85.
+     - Covered in part: the tool prints the budget per corner and supply
+       end, and ``tests/test_regulator.py`` holds the estimate at ff_85,
+       1.32 V and 1 mA against an operating point of the netlist within 5%
+       (31.9 uA estimated, 32.2 uA simulated). The dc bench measures the iq
+       row on the schematic.
    * - R4
      - Halving Cc costs only 11 to 12 degrees at light load, so cc_half may
        not fail.
      - medium
      - Cc is kept at the low end of the band where Cc/2 falls below 45 degrees,
        or the fault is listed as a miss.
-     - Open, step 2 and step 6: the Cc/2 prediction and the cc_half fault.
+     - Covered in part: the tool prints the phase margin with Cc and with
+       Cc/2 at every case. Open, step 6: the cc_half fault.
    * - R5
      - The divider tap adds a pole near 20 MHz to 30 MHz at ff_85 and 10 uA,
        leaving 39 to 44 degrees.
      - high
      - A smaller divider, the tap node in the loop model, and a feed-forward
        capacitor where needed.
-     - Open, step 2 and step 5: phase_margin row and the predicted poles
-       against the probe's fit.
+     - Covered in part: the loop model holds the tap node, and the
+       phase_margin row is measured on the schematic. Open, step 5: the
+       predicted poles against the probe's fit over five variants.
    * - R6
      - At ss_0, 1.08 V and 1 mA the pass gate can reach only 0.4 V to 0.45 V,
        so 100 um to 120 um gives a margin near 1.
      - medium
      - The pass width is sized with the gate at that level, with a margin of
        1.5 to 2.
-     - Open, step 2 and step 6: vreg at ss_0, 1.08 V and 1 mA, and the
-       pass_quarter fault.
+     - Covered in part: the pass device is sized with the gate at the
+       amplifier's lowest usable output with a current margin of 1.5, and
+       the vreg row at ss_0, 1.08 V and 1 mA is measured on the schematic.
+       Open, step 6: the pass_quarter fault.
    * - R7
      - CI needs about 210 CPU-minutes with the full array in every enable run.
      - high
@@ -129,6 +139,58 @@ coverage and is marked open.
      - The deadline after EN is 0.5 us, and no_startup has a second entry for
        startup_ramp.
      - Open, step 6: startup rows and both no_startup entries.
+   * - R14
+     - A telescopic amplifier cannot open the pass-gate window at ss_0 with
+       1 mA and at ff_85 with no external load.
+     - high
+     - A folded cascode with a narrower pass device, and a window that the
+       tool computes at every corner and supply and fails on when it is
+       empty.
+     - Covered in part: ``make sizes`` computes the window per corner and
+       supply end at 1 mA with the current margin, at 10 uA and with no
+       external load, against the range where Gma Roa stays above the gain
+       floor, and prints the range with every device saturated beside it.
+       ``tests/test_regulator.py`` holds a window just empty on each side.
+       The project row vreg_no_load runs dc at ff_85 and 1.08 V with no
+       load. The range with every device saturated is not met at ff_85 and
+       ss_85 (``brief:window:saturated``).
+   * - R15
+     - A cascode bias built from NMOS VGS moves the wrong way over the
+       corners.
+     - high
+     - Wide-swing biases from cgm_bias currents, each referred to its own
+       rail, checked at every corner and supply.
+     - Covered in part: each cascode bias is the cascode's replica on a
+       narrower rail-side device in weak inversion, so the drain voltage
+       under the cascode follows the saturation voltage over temperature.
+       ``make sizes`` prints the saturation margin of every amplifier device
+       at every corner and supply, and ``tests/test_regulator.py`` holds the
+       sources, the mirror, the tail and the pair above zero. The diode-side
+       NMOS cascode is below its saturation voltage at ff_85
+       (``brief:sat:cascode_n_diode``). Open, step 7: the crossings.
+   * - R16
+     - psrr_10k fails on the plan's own figures at ss_0 with wcs passives.
+     - high
+     - psrr_10k budgeted at ss_0 with wcs passives and the real bias, with
+       3 dB of predicted margin.
+     - Covered in part: the loop model predicts PSRR at 10 kHz at every
+       corner and load, and Rz lets a smaller Cc raise the unity-gain
+       frequency. The psrr bench measures the row on the schematic.
+   * - R17
+     - A static boost threshold switches on at DC in some samples.
+     - high
+     - A trigger through a coupling capacitor, armed by the tap below VREF.
+     - Open, step 3: gate_boost is not built.
+   * - R18
+     - The tail is squeezed in retention at ss_0.
+     - low
+     - The tail is its own wide device in weak inversion, re-mirrored from
+       the bias.
+     - Covered in part: the tail is eight units of a weak-inversion NMOS
+       re-mirrored from a cgm_bias mirror unit, and ``make sizes`` prints
+       its margin in retention (16 mV at ss_0 and 1.32 V, the least). The
+       project row phase_margin_retention runs stb in retention at every
+       corner.
 
 2. Cases of the second plan review
 ==================================

@@ -1,6 +1,6 @@
 # nahwake-sizer
 
-nahwake-sizer is a sizing tool for the supply side of a duty-cycled sensor node on IHP SG13G2. It turns the equations of *Biasing, References and Regulators, part 1* into device sizes from gm/ID tables of the project's own ngspice sweeps, writes xschem schematics and klayout.db layouts, and hands the result to `signoff`. Its proof block is `ldo`, a capless PMOS-pass regulator with its own constant-gm bias, which wakes the rail of a small 8T SRAM. The first cell built is `cgm_bias`, the constant-gm bias.
+nahwake-sizer is a sizing tool for the supply side of a duty-cycled sensor node on IHP SG13G2. It turns the equations of *Biasing, References and Regulators, part 1* into device sizes from gm/ID tables of the project's own ngspice sweeps, writes xschem schematics and klayout.db layouts, and hands the result to `signoff`. Its proof block is `ldo`, a capless PMOS-pass regulator with its own constant-gm bias, which wakes the rail of a small 8T SRAM. The constant-gm bias `cgm_bias` is drawn and signed off; the regulator (`error_amp`, `pass_device`, `divider`, `ccomp`, `cload` and `ldo`) is sized and drawn as hierarchical schematics, with no layout yet.
 
 ## 1. Commands
 
@@ -35,7 +35,7 @@ The Python packages are numpy, scipy, sympy, klayout and pytest, all from PyPI (
 
 | path | contents |
 |---|---|
-| `nahwake/` | the package: kit facts, ngspice runner, tables, design file, bias sizing, xschem writer |
+| `nahwake/` | the package: kit facts, ngspice runner, tables, design file, bias and regulator sizing, loop model, xschem writer |
 | `nahwake/layout/` | klayout.db primitives and cells, one cell per file |
 | `designs/ldo.toml` | the design inputs |
 | `xschem/` | generated schematics and symbols, copied from `build/xschem` by `make xschem` |
