@@ -653,6 +653,16 @@ class _Cell:
         self.sizes["devices"].append({"name": name, "kind": kind, "pins": {"d": d, "g": g, "s": s, "b": b},
                                       "w": round(size.w * fingers, 4), "l": size.l, "ng": fingers, "role": role})
 
+    def stack(self, prefix, kind, gate, rail, size, count, replica):
+        """count devices in series from the rail, under a diode-connected
+        replica, every gate on one net."""
+        source = rail
+        for index in range(count):
+            drain = f"{prefix.lower()}{index + 1}"
+            self.mos(f"M{prefix}{index + 1}", kind, drain, gate, source, rail, size, "bias")
+            source = drain
+        self.mos(f"M{prefix}R", kind, gate, gate, source, rail, replica, "bias")
+
     def res(self, name, one, two, body, w, l, role):
         self.sizes["devices"].append({"name": name, "kind": "rppd", "pins": {"1": one, "2": two, "bn": body},
                                       "w": w, "l": l, "role": role})
@@ -689,19 +699,9 @@ def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
 
     # Cascode biases: rail-side devices in series under the cascode replica
     a.mos("MPX", p, "vbnc", "PBIAS", "VDD", "VDD", amp.unit_p, "bias")
-    source = "VSS"
-    for index in range(amp.rail_n_count):
-        drain = f"bn{index + 1}"
-        a.mos(f"MBN{index + 1}", n, drain, "vbnc", source, "VSS", amp.rail_n, "bias")
-        source = drain
-    a.mos("MBNR", n, "vbnc", "vbnc", source, "VSS", amp.replica_n, "bias")
+    a.stack("BN", n, "vbnc", "VSS", amp.rail_n, amp.rail_n_count, amp.replica_n)
     a.mos("MTX", n, "vbpc", "vbt", "VSS", "VSS", amp.unit_tail, "bias")
-    source = "VDD"
-    for index in range(amp.rail_p_count):
-        drain = f"bp{index + 1}"
-        a.mos(f"MBP{index + 1}", p, drain, "vbpc", source, "VDD", amp.rail_p, "bias")
-        source = drain
-    a.mos("MBPR", p, "vbpc", "vbpc", source, "VDD", amp.replica_p, "bias")
+    a.stack("BP", p, "vbpc", "VDD", amp.rail_p, amp.rail_p_count, amp.replica_p)
 
     # Pass device and its gate pull-up for EN low
     pass_cell = _Cell("pass_device", ("VDD", "GATE", "VOUT", "EN"), ("inout", "in", "out", "in"))

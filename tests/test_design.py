@@ -42,6 +42,10 @@ def test_good_design_reads():
     (r"^gm_id_13 .*$", 'gm_id_13 = "nine"', "must be a number"),
     (r"^corners .*$", 'corners = ["tt_27", "sf_27"]', "not one of the locked corners"),
     (r"^\[supply\]$", "[supply", "not valid TOML"),
+    (r"^fingers_min .*$", "fingers_min    = 50", "reversed range"),
+    (r"^tail_units .*$", "tail_units          = 7.5", "whole number"),
+    (r"^gain_floor .*$", "", "missing key amplifier.gain_floor"),
+    (r"^rz_kohm .*$", "rz_kohm        = 500.0", "outside"),
 ])
 def test_bad_design_fails(tmp_path, old, new, message):
     with pytest.raises(design.DesignError, match=message):

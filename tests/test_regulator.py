@@ -155,19 +155,8 @@ def test_current_budget_matches_the_netlist_at_ff_85(report, tmp_path):
 
 
 # ---------------------------------------------------------------------------
-#  Design file and command line
+#  Command line
 # ---------------------------------------------------------------------------
-
-@pytest.mark.parametrize("old, new, message", [
-    (r"^fingers_min .*$", "fingers_min    = 50", "reversed range"),
-    (r"^tail_units .*$", "tail_units          = 7.5", "whole number"),
-    (r"^gain_floor .*$", "", "missing key amplifier.gain_floor"),
-    (r"^rz_kohm .*$", "rz_kohm        = 500.0", "outside"),
-])
-def test_bad_regulator_keys_fail(tmp_path, old, new, message):
-    with pytest.raises(design.DesignError, match=message):
-        design.read(variant(tmp_path, old, new))
-
 
 def test_bad_design_writes_no_regulator_sizes(tmp_path):
     out = tmp_path / "sizes"
