@@ -4,7 +4,6 @@
 
 import json
 import math
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -12,6 +11,7 @@ from pathlib import Path
 import pytest
 
 from nahwake import design, kit, regulator, spice
+from test_design import variant
 
 ROOT = Path(__file__).resolve().parents[1]
 GOOD = ROOT / "designs" / "ldo.toml"
@@ -37,14 +37,6 @@ def sized():
     states = regulator.corner_states(chosen, ROOT / "build" / "tables", bias_report)
     amp = regulator.size_amplifier(chosen, states["tt_27"], bias_report)
     return chosen, states, amp
-
-
-def variant(tmp_path, old, new):
-    text = GOOD.read_text()
-    assert re.search(old, text, re.M), old
-    path = tmp_path / "ldo.toml"
-    path.write_text(re.sub(old, new, text, count=1, flags=re.M))
-    return path
 
 
 # ---------------------------------------------------------------------------
