@@ -73,9 +73,12 @@ $(BUILD)/gds/cgm_bias.gds: $(BUILD)/sizes/cgm_bias.json $(wildcard nahwake/layou
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) -m nahwake.layout.cgm_bias $< $@
 
-# The committed testbench is netlisted, with the committed cgm_bias symbol.
-# signoff replaces the cell's copy in the deck with the netlist under test.
-benches: $(BUILD)/benches/bias.sch $(BUILD)/benches/bias.spice
+# The committed testbenches are netlisted, with the committed symbols.
+# signoff replaces the cells' copies in a deck with the netlist under test.
+LDO_BENCHES = dc stb stb_retention psrr
+
+benches: $(BUILD)/benches/bias.sch $(BUILD)/benches/bias.spice \
+         $(foreach bench,$(LDO_BENCHES),$(BUILD)/benches/$(bench).sch $(BUILD)/benches/$(bench).spice)
 
 $(BUILD)/benches/bias.sch: $(BUILD)/sizes/cgm_bias.json benches/bias.py nahwake/xschem.py
 	$(PYTHON) -m benches.bias write $< $@
@@ -83,12 +86,18 @@ $(BUILD)/benches/bias.sch: $(BUILD)/sizes/cgm_bias.json benches/bias.py nahwake/
 $(BUILD)/benches/bias.spice: benches/bias.sch xschem/cgm_bias.sym xschem/cgm_bias.sch nahwake/xschem.py
 	$(PYTHON) -m nahwake.xschem --top $< $(BUILD)/benches $(BUILD)/home
 
+$(foreach bench,$(LDO_BENCHES),$(BUILD)/benches/$(bench).sch) &: $(BUILD)/sizes/ldo.json benches/ldo_benches.py nahwake/xschem.py
+	$(PYTHON) -m benches.ldo_benches write $< $(BUILD)/benches
+
+$(BUILD)/benches/%.spice: benches/%.sch $(foreach cell,$(CELLS),xschem/$(cell).sym xschem/$(cell).sch) nahwake/xschem.py
+	$(PYTHON) -m nahwake.xschem --top $< $(BUILD)/benches $(BUILD)/home xschem
+
 # The committed schematics and symbols in xschem/ and the testbench in
 # benches/ are copies of the built ones; signoff's rebuilt check holds them
 # equal.
-xschem: schematics $(BUILD)/benches/bias.sch
+xschem: schematics $(BUILD)/benches/bias.sch $(foreach bench,$(LDO_BENCHES),$(BUILD)/benches/$(bench).sch)
 	cp $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).sch $(BUILD)/xschem/$(cell).sym) xschem/
-	cp $(BUILD)/benches/bias.sch benches/
+	cp $(BUILD)/benches/bias.sch $(foreach bench,$(LDO_BENCHES),$(BUILD)/benches/$(bench).sch) benches/
 
 # ---------------------------------------------------------------------------
 #  Sign-off and tests
