@@ -1,0 +1,232 @@
+# ===========================================================================
+#  test_ldo_benches.py    Regulator benches, Tian probe and pole fit
+# ===========================================================================
+
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy
+import pytest
+
+from benches import ldo_benches as bench
+from nahwake import kit, spice
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).parent / "cases"
+BENCHES = ROOT / "build" / "benches"
+NETLIST = ROOT / "build" / "xschem" / "ldo.spice"
+REPORT = ROOT / "build" / "sizes" / "ldo_report.json"
+
+# The tool's cases sit at the supply ends, so the deck runs at 1.08 V.
+VDD = 1.08
+ILOAD = "10u"
+CASE = "tt_27 1.08 V active 10 uA"
+STEPS = 1000
+
+
+def schematic_deck(text, vdd=VDD, iload=ILOAD):
+    """A bench deck at tt_27 on the regulator's schematic netlist, its own cell copies dropped."""
+    lines = text.splitlines()
+    body, inside = [], False
+    for line in lines[1:]:
+        word = line.strip().lower()
+        if word.startswith(".subckt "):
+            inside = True
+        if not inside:
+            body.append(line)
+        if inside and word.startswith(".ends"):
+            inside = False
+    if inside or not any(line.startswith("X1 ") for line in body):
+        raise AssertionError("bench deck has an open subcircuit or no ldo instance")
+    return "\n".join([lines[0], *kit.model_lines("tt_27"), ".temp 27", f".param vdd={vdd} iload={iload}",
+                      f".include {NETLIST}", *body]) + "\n"
+
+
+def fit_command(folder):
+    return subprocess.run([sys.executable, "-m", "benches.ldo_benches", "fit", str(folder)],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def two_poles_one_zero(freqs, gain, poles, zero):
+    s = 2j * math.pi * numpy.asarray(freqs)
+    return gain * (1 + s / (2 * math.pi * zero)) / ((1 + s / (2 * math.pi * poles[0])) * (1 + s / (2 * math.pi * poles[1])))
+
+
+# ---------------------------------------------------------------------------
+#  Bench at tt_27 on the schematic, against the sizing tool
+# ---------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def runs(tmp_path_factory):
+    for path in (BENCHES / "stb.spice", BENCHES / "psrr.spice", NETLIST, REPORT):
+        if not path.is_file():
+            pytest.fail(f"{path.relative_to(ROOT)} is missing: run make sizes schematics benches first")
+    folder = tmp_path_factory.mktemp("stb_tt")
+    stb = spice.run(schematic_deck((BENCHES / "stb.spice").read_text()), folder,
+                    ["pm_deg", "loop_gain_db", "ugf_hz"], steps=STEPS)
+    psrr = spice.run(schematic_deck((BENCHES / "psrr.spice").read_text()), tmp_path_factory.mktemp("psrr_tt"),
+                     ["psrr_10k_db", "psrr_1m_db"], steps=STEPS)
+    predicted = json.loads(REPORT.read_text())["loop"][CASE]
+    return folder, stb, psrr, predicted
+
+
+def test_stb_matches_sizing_prediction(runs):
+    folder, stb, psrr, predicted = runs
+    freqs, gains = bench.read_loop(folder / bench.LOOP_FILE)
+    _, low_pole, _, _ = bench.fit(freqs, gains)
+    assert stb["pm_deg"] == pytest.approx(predicted["pm_deg"], abs=10.0)
+    assert 1 / 1.5 <= stb["ugf_hz"] / predicted["ugf_hz"] <= 1.5
+    assert stb["loop_gain_db"] == pytest.approx(predicted["l0_db"], abs=6.0)
+    assert psrr["psrr_10k_db"] == pytest.approx(predicted["psrr_10k_db"], abs=6.0)
+    assert 0.5 <= low_pole / predicted["two_node_poles_hz"][0] <= 2.0
+
+
+def test_deck_margins_match_the_written_loop_gain(runs):
+    folder, stb, _, _ = runs
+    l0, ugf, pm = bench.margins(*bench.read_loop(folder / bench.LOOP_FILE))
+    assert l0 == pytest.approx(stb["loop_gain_db"], abs=0.01)
+    assert ugf == pytest.approx(stb["ugf_hz"], rel=0.01)
+    assert pm == pytest.approx(stb["pm_deg"], abs=0.5)
+
+
+def test_fit_command_prints_the_poles(runs):
+    folder, _, _, _ = runs
+    done = fit_command(folder)
+    assert done.returncode == 0, done.stderr
+    values = spice.parse_measures(done.stdout, ["fit_p1_hz", "fit_p2_hz", "fit_zero_hz"])
+    assert 0 < values["fit_p1_hz"] < values["fit_p2_hz"]
+
+
+# ---------------------------------------------------------------------------
+#  Tian probe
+# ---------------------------------------------------------------------------
+# A transconductance G from VSENSE into VOUT, with admittances Yo at VOUT and
+# Yl at VSENSE, has the return ratio G / (Yo + Yl).
+
+def probe_runs(g, yo, yl):
+    """VOUT and VSENSE of the voltage run and the probe current of the current
+    run, from nodal equations with the probe as ngspice places it."""
+    def solve(vinj, iinj):
+        # Unknowns v(vout), v(vsense) and i(vprobe), which flows from VSENSE to VOUT
+        matrix = numpy.array([[yo, g, -1], [0, yl, 1], [-1, 1, 0]], complex)
+        return numpy.linalg.solve(matrix, numpy.array([iinj, 0, vinj], complex))
+    v_out, v_sense, _ = solve(1, 0)
+    _, _, i_probe = solve(0, 1)
+    return v_out, v_sense, i_probe
+
+
+@pytest.mark.parametrize("g, yo, yl", [
+    (1e-3, 2e-6 + 3e-6j, 1e-5 + 1e-6j),
+    (5e-4, 1e-4 + 0j, 2e-6 + 4e-5j),
+    (2e-3, 1e-7 + 1e-3j, 1e-3 + 0j),
+])
+def test_tian_gives_the_return_ratio(g, yo, yl):
+    assert bench.tian(*probe_runs(g, yo, yl)) == pytest.approx(g / (yo + yl), rel=1e-9)
+
+
+def test_stb_control_gives_the_return_ratio(tmp_path):
+    # One pole at 2 uS over 2 pF, so T(0) = 500 and the crossing is near 79.6 kHz
+    deck = "\n".join(["tian probe on a transconductance loop",
+                      "G1 vout 0 vsense 0 1m", "RO vout 0 1meg", "RL vsense 0 1meg", "CL vsense 0 2p",
+                      "VPROBE vsense vout dc 0 ac 1", "IINJ 0 vout dc 0 ac 0", bench.STB_CONTROL, ".end"])
+    values = spice.run(deck, tmp_path / "run", ["loop_gain_db", "ugf_hz", "pm_deg"], steps=STEPS)
+    pole_hz = 2e-6 / (2 * math.pi * 2e-12)
+    assert values["loop_gain_db"] == pytest.approx(20 * math.log10(500), abs=0.01)
+    assert values["ugf_hz"] == pytest.approx(pole_hz * math.sqrt(500 ** 2 - 1), rel=0.01)
+    assert values["pm_deg"] == pytest.approx(90.0 + math.degrees(math.atan(1 / math.sqrt(500 ** 2 - 1))), abs=0.2)
+
+
+# ---------------------------------------------------------------------------
+#  Margins
+# ---------------------------------------------------------------------------
+
+def test_crossing_just_past_0_db():
+    freqs = [1e3, 1e4, 1e5]
+    gains = [10.0, 10 ** (0.01 / 20) * 1j * -1, 10 ** (-0.01 / 20) * (-1 - 1j) / math.sqrt(2)]
+    l0, ugf, pm = bench.margins(freqs, gains)
+    assert l0 == pytest.approx(20.0)
+    assert ugf == pytest.approx(10 ** 4.5, rel=1e-9)
+    assert pm == pytest.approx(180.0 - 112.5, abs=1e-9)
+
+
+def test_gain_just_short_of_0_db_fails():
+    gains = [10.0, 2.0, 10 ** (0.01 / 20)]
+    with pytest.raises(bench.BenchError, match="never falls through 0 dB"):
+        bench.margins([1e3, 1e4, 1e5], gains)
+
+
+def test_gain_below_0_db_at_the_start_fails():
+    with pytest.raises(bench.BenchError, match="not above 0 dB"):
+        bench.margins([1e3, 1e4, 1e5], [10 ** (-0.01 / 20), 0.5, 0.1])
+
+
+def test_first_of_two_crossings_is_taken():
+    freqs = [1, 10, 100, 1000, 10000]
+    gains = [100.0, 0.5 + 0j, 2.0 + 0j, 0.5 + 0j, 0.1 + 0j]
+    _, ugf, _ = bench.margins(freqs, gains)
+    assert 1 < ugf < 10
+
+
+# ---------------------------------------------------------------------------
+#  Pole fit
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("poles", [(400.0, 6e6), (6e6, 400.0)])
+@pytest.mark.parametrize("zero", [4e7, -9e7])
+def test_fit_recovers_two_poles_and_a_zero(poles, zero):
+    freqs = numpy.logspace(0, 9, 451)
+    gain, low, high, fitted_zero = bench.fit(freqs, two_poles_one_zero(freqs, 1e4, poles, zero))
+    assert gain == pytest.approx(1e4, rel=0.01)
+    assert low == pytest.approx(min(poles), rel=0.01)
+    assert high == pytest.approx(max(poles), rel=0.01)
+    assert fitted_zero == pytest.approx(zero, rel=0.01)
+
+
+def test_fit_with_too_few_points_in_band_fails():
+    freqs = numpy.logspace(0, 2, 20)
+    with pytest.raises(bench.BenchError, match="points lie between"):
+        bench.fit(freqs, two_poles_one_zero(freqs, 1e4, (400.0, 6e6), 4e7))
+
+
+# ---------------------------------------------------------------------------
+#  Loop-gain file
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, message", [
+    ("stb_loop_garbled.txt", "expected a frequency and a complex gain"),
+    ("stb_loop_short.txt", "too few"),
+])
+def test_bad_loop_file_fails(case, message):
+    with pytest.raises(bench.BenchError, match=message):
+        bench.read_loop(CASES / case)
+
+
+def test_missing_loop_file_fails_and_prints_no_figure(tmp_path):
+    done = fit_command(tmp_path)
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+    assert "fit_p1_hz" not in done.stdout
+
+
+# ---------------------------------------------------------------------------
+#  Testbench schematics and netlists
+# ---------------------------------------------------------------------------
+
+def test_benches_are_generated_and_instantiate_ldo():
+    for name in bench.BENCHES:
+        committed = (ROOT / "benches" / f"{name}.sch").read_text().splitlines()
+        assert committed[1].endswith("generated by python3 -m benches.ldo_benches from the sizes file, do not edit")
+        lines = [line.strip() for line in (BENCHES / f"{name}.spice").read_text().splitlines()]
+        sense = "vsense" if name.startswith("stb") else "vout"
+        assert f"X1 vdd 0 vdd vref vout {sense} ldo" in lines
+        assert any(line.startswith(".nodeset v(vout)=") and "v(x1.gate)=" in line and "v(x1.pbias)=" in line
+                   for line in lines)
+        assert lines[-1] == ".end"
+
+
+def test_sizes_of_another_cell_fail():
+    with pytest.raises(bench.BenchError, match="not ldo"):
+        bench.schematic("dc", {"cell": "cgm_bias", "ports": bench.PORTS})
