@@ -9,14 +9,14 @@ BUILD   = build
 # Every cell with a schematic, and the cells drawn on their own. A cell's
 # sizes file is $(BUILD)/sizes/<cell>.json.
 REGULATOR_CELLS = error_amp pass_device divider ccomp cload ldo
-CELLS           = cgm_bias $(REGULATOR_CELLS)
+CELLS           = cgm_bias $(REGULATOR_CELLS) bitcell8t
 LAYOUT_CELLS    = cgm_bias
 
 SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
 NETLISTS        = $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice)
 
-.PHONY: all setup tables tables-accuracy sizes schematics layouts benches signoff test xschem clean
+.PHONY: all setup tables tables-accuracy sizes schematics layouts benches sram-cell sram-array signoff test xschem clean
 
 all: signoff
 
@@ -56,6 +56,10 @@ $(BUILD)/sizes/cgm_bias.json: $(BUILD)/tables/.done designs/ldo.toml nahwake/bia
 $(REGULATOR_SIZES) &: $(BUILD)/sizes/cgm_bias.json nahwake/regulator.py nahwake/loop.py nahwake/design.py
 	$(PYTHON) -m nahwake.regulator designs/ldo.toml $(BUILD)/tables $(BUILD)/sizes/cgm_bias_report.json $(BUILD)/sizes
 
+# The bitcell and the array come from one generator run.
+$(BUILD)/sizes/bitcell8t.json $(BUILD)/sizes/sram8t_array.json &: nahwake/bitcell.py
+	$(PYTHON) -m nahwake.bitcell $(BUILD)/sizes
+
 # One writer run covers every cell, so each child is written before the
 # cells that instantiate it are netlisted.
 schematics: $(NETLISTS)
@@ -72,6 +76,21 @@ $(BUILD)/samples/.done: $(BUILD)/.setup $(wildcard nahwake/layout/*.py)
 $(BUILD)/gds/cgm_bias.gds: $(BUILD)/sizes/cgm_bias.json $(wildcard nahwake/layout/*.py)
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) -m nahwake.layout.cgm_bias $< $@
+
+# ---------------------------------------------------------------------------
+#  SRAM load
+# ---------------------------------------------------------------------------
+# The array has its own writer run and folder, because its schematic and
+# netlist stay in build/ and are never committed.
+
+SRAM = $(BUILD)/sram
+
+sram-cell: $(BUILD)/xschem/bitcell8t.spice
+
+sram-array: $(SRAM)/xschem/sram8t_array.spice
+
+$(SRAM)/xschem/sram8t_array.spice: $(BUILD)/sizes/bitcell8t.json $(BUILD)/sizes/sram8t_array.json nahwake/xschem.py
+	$(PYTHON) -m nahwake.xschem $(BUILD)/sizes/bitcell8t.json $(BUILD)/sizes/sram8t_array.json $(SRAM)/xschem $(SRAM)/xschem $(BUILD)/home
 
 # The committed testbench is netlisted, with the committed cgm_bias symbol.
 # signoff replaces the cell's copy in the deck with the netlist under test.
