@@ -16,7 +16,7 @@ SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
 NETLISTS        = $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice)
 
-.PHONY: all setup tables tables-accuracy sizes schematics layouts benches sram-cell sram-array signoff test xschem clean
+.PHONY: all setup tables tables-accuracy sizes schematics layouts benches sram-cell sram-array sram-rail sram-cost signoff test xschem clean
 
 all: signoff
 
@@ -91,6 +91,15 @@ sram-array: $(SRAM)/xschem/sram8t_array.spice
 
 $(SRAM)/xschem/sram8t_array.spice: $(BUILD)/sizes/bitcell8t.json $(BUILD)/sizes/sram8t_array.json nahwake/xschem.py
 	$(PYTHON) -m nahwake.xschem $(BUILD)/sizes/bitcell8t.json $(BUILD)/sizes/sram8t_array.json $(SRAM)/xschem $(SRAM)/xschem $(BUILD)/home
+
+sram-rail: $(SRAM)/sram_rail_tt_27.spice
+
+$(SRAM)/sram_rail_tt_27.spice: $(SRAM)/xschem/sram8t_array.spice nahwake/sram.py nahwake/spice.py nahwake/kit.py signoff/ldo.limits.toml
+	$(PYTHON) -m nahwake.sram $< $(SRAM) --jobs $(JOBS)
+
+# One 3 us transient of the whole array, for the CI time; not in CI.
+sram-cost: $(SRAM)/xschem/sram8t_array.spice
+	$(PYTHON) -m nahwake.sram $< $(SRAM) --cost
 
 # The committed testbench is netlisted, with the committed cgm_bias symbol.
 # signoff replaces the cell's copy in the deck with the netlist under test.
