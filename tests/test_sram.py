@@ -294,3 +294,31 @@ def test_model_loads_in_ngspice_and_draws_its_table(tmp_path):
                       ".control", "op", "let irail = -i(vddc)", "print irail", ".endc", ".end"]) + "\n"
     measured = spice.run(deck, tmp_path / "run", ["irail"], steps=5)
     assert measured["irail"] == pytest.approx(4e-9, rel=1e-4)
+
+
+# ---------------------------------------------------------------------------
+#  Write and half-selected hold of one cell
+# ---------------------------------------------------------------------------
+
+def cell_point(netlist, corner, folder, bit_line, start_q):
+    """Storage nodes of one cell with WWL asserted, WBLB at 0.9 V and WBL at bit_line."""
+    start_qb = sram.VDD_ACTIVE - start_q
+    deck = "\n".join([f"bitcell8t write point at {corner}", *sram._head("", corner, netlist)[1:],
+                      "VDDC vddc 0 0.9", "VWWL wwl 0 0.9", f"VWBL wbl 0 {bit_line:g}", "VWBLB wblb 0 0.9",
+                      "XCELL vddc 0 wwl wbl wblb 0 vddc bitcell8t",
+                      f".nodeset v(xcell.q)={start_q:g} v(xcell.qb)={start_qb:g}",
+                      ".control", "op", "let q_v = v(xcell.q)", "let qb_v = v(xcell.qb)",
+                      "print q_v", "print qb_v", ".endc", ".end"]) + "\n"
+    return spice.run(deck, folder, ["q_v", "qb_v"], steps=5)
+
+
+@pytest.mark.parametrize("corner", ["tt_27", "ss_0", "ff_85"])
+def test_cell_is_written_through_its_pull_up(array_netlist, tmp_path, corner):
+    nodes = cell_point(array_netlist, corner, tmp_path / "write", bit_line=0.0, start_q=0.9)
+    assert nodes["q_v"] < 0.1 and nodes["qb_v"] > 0.8
+
+
+@pytest.mark.parametrize("corner", ["tt_27", "ss_0", "ff_85"])
+def test_half_selected_cell_holds_its_bit(array_netlist, tmp_path, corner):
+    nodes = cell_point(array_netlist, corner, tmp_path / "hold", bit_line=0.9, start_q=0.0)
+    assert nodes["q_v"] < 0.3 and nodes["qb_v"] > 0.8
