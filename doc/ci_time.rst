@@ -64,6 +64,14 @@ Its ngspice CPU time, which ``python3 -m nahwake.tables`` prints as
 cores of the same commit, against a budget of 2 minutes. Before the finger
 widths were added the 70 sweeps held 7 devices each and took 61 s to 83 s.
 
+One transistor-level transient of the whole 16x16 ``sram8t_array`` over
+3 us took 70.7 s of ngspice CPU time (72.2 s of wall time) on one core, at
+tt_27 with the rail at 0.9 V, Gear integration, a 1 ns time step and four
+write pulses on WWL0 to WWL3. The plan assumed about 76 s. The run is made
+with ``taskset -c 5 make sram-cost``, which prints ``cost_cpu_s``. The rail
+model itself (``make sram-rail``, ten array runs and one cell point) took
+4.3 CPU-minutes, or 1 min 57 s on 3 cores.
+
 2. Against the estimate
 =======================
 
