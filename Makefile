@@ -53,8 +53,9 @@ $(BUILD)/sizes/cgm_bias.json: $(BUILD)/tables/.done designs/ldo.toml nahwake/bia
 	$(PYTHON) -m nahwake.bias designs/ldo.toml $(BUILD)/tables $(BUILD)/sizes
 
 # One regulator run sizes every cell of the regulator around the bias.
-$(REGULATOR_SIZES) &: $(BUILD)/sizes/cgm_bias.json nahwake/regulator.py nahwake/loop.py nahwake/design.py
-	$(PYTHON) -m nahwake.regulator designs/ldo.toml $(BUILD)/tables $(BUILD)/sizes/cgm_bias_report.json $(BUILD)/sizes
+# The idle SRAM array on VOUT joins the loop cases, from its rail report.
+$(REGULATOR_SIZES) &: $(BUILD)/sizes/cgm_bias.json $(BUILD)/sram/sram_rail_report.json nahwake/regulator.py nahwake/loop.py nahwake/design.py
+	$(PYTHON) -m nahwake.regulator designs/ldo.toml $(BUILD)/tables $(BUILD)/sizes/cgm_bias_report.json $(BUILD)/sram/sram_rail_report.json $(BUILD)/sizes
 
 # The bitcell and the array come from one generator run.
 $(BUILD)/sizes/bitcell8t.json $(BUILD)/sizes/sram8t_array.json &: nahwake/bitcell.py
@@ -94,7 +95,7 @@ $(SRAM)/xschem/sram8t_array.spice: $(BUILD)/sizes/bitcell8t.json $(BUILD)/sizes/
 
 sram-rail: $(SRAM)/sram_rail_tt_27.spice
 
-$(SRAM)/sram_rail_tt_27.spice: $(SRAM)/xschem/sram8t_array.spice nahwake/sram.py nahwake/spice.py nahwake/kit.py signoff/ldo.limits.toml
+$(SRAM)/sram_rail_tt_27.spice $(SRAM)/sram_rail_report.json &: $(SRAM)/xschem/sram8t_array.spice nahwake/sram.py nahwake/spice.py nahwake/kit.py signoff/ldo.limits.toml
 	$(PYTHON) -m nahwake.sram $< $(SRAM) --jobs $(JOBS)
 
 # One 3 us transient of the whole array, for the CI time; not in CI.

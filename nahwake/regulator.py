@@ -490,12 +490,15 @@ def cmim_capacitance(w_um, l_um, corner):
     return CAP_FACTOR[kit.corner(corner).cap] * area * w_um * l_um + perimeter * 2 * (w_um + l_um)
 
 
-def loop_case(design, state, amp, size, divider, vdd, vout, iload, cc, cl_units, rz_ohm):
-    """Small-signal loop elements of one case, from the tables."""
+def loop_case(design, state, amp, size, divider, vdd, vout, iload, cc, cl_units, rz_ohm, array=None):
+    """Small-signal loop elements of one case, from the tables. array holds
+    the SRAM's rail capacitance and standby current at vout, or None."""
     vref = vout / (1 + design["divider"]["r1_over_r2"])
     op = amplifier_state(amp, state, vdd, vref, design["supply"])
     r_unit = divider["unit_kohm"] * 1e3 * state.r_factor
-    current = iload + vout / (3 * r_unit)
+    array_c, array_i = (0.0, 0.0) if array is None else array
+    load = iload + array_i
+    current = load + vout / (3 * r_unit)
     gate = pass_gate(state, size, current, vdd, vout)
     if gate is None:
         raise RegulatorError(f"{state.name} {vdd} V: the pass device cannot carry {current * 1e3:.3g} mA")
@@ -508,17 +511,33 @@ def loop_case(design, state, amp, size, divider, vdd, vout, iload, cc, cl_units,
     gma, roa, supply_gain, c_out = output_resistance(amp, state, vdd, op, gate)
     pair_cap = sum(total(q, state.nmos, amp.pair, vref - op["vs_pair"], op["vfold"] - op["vs_pair"], op["vs_pair"])
                    for q in ("cgg", "cgsol", "cgdol"))
-    cl = cl_units * cmim_capacitance(design["loop"]["cl_unit_um"], design["loop"]["cl_unit_um"], state.name)
+    cl = cl_units * cmim_capacitance(design["loop"]["cl_unit_um"], design["loop"]["cl_unit_um"], state.name) + array_c
     params = loop.LoopParams(
         gma=gma, roa=roa, c1=c_out + WIRE_F, cgs1=total("cgs") + total("cgsol"),
         cgd1=total("cgd") + total("cgdol"), gm1=total("gm"), gds1=total("gds"),
-        rl=math.inf if iload == 0 else vout / iload, cl=cl, cc=cc, rz=rz_ohm * state.r_factor,
+        rl=math.inf if load == 0 else vout / load, cl=cl, cc=cc, rz=rz_ohm * state.r_factor,
         r1=r_unit, r2=2 * r_unit, ctap=pair_cap + WIRE_F, cff=0.0, amp_supply_gain=supply_gain)
     return params, {"gate": gate, "op": op}
 
 
-def loop_cases(design, states, amp, size, divider, cc, cl_units, rz_ohm):
-    """Every corner, supply end, load and mode of the phase-margin row."""
+def array_load(sram, corner, mode):
+    """Rail capacitance and standby current of the idle SRAM at a corner."""
+    if sram is None:
+        return None
+    try:
+        figures = sram["figures"][corner]
+        key = "istandby_0p9_a" if mode == "active" else "istandby_0p675_a"
+        capacitance, current = float(figures["crail_f"]), float(figures[key])
+    except (KeyError, TypeError, ValueError) as error:
+        raise RegulatorError(f"the SRAM rail report has no figure for {corner} {mode}: {error}") from None
+    if not (math.isfinite(capacitance) and capacitance > 0 and math.isfinite(current) and current >= 0):
+        raise RegulatorError(f"the SRAM rail report's figures for {corner} {mode} are not usable")
+    return capacitance, current
+
+
+def loop_cases(design, states, amp, size, divider, cc, cl_units, rz_ohm, sram=None):
+    """Every corner, supply end, load and mode of the phase-margin rows; with
+    the SRAM rail report, also each mode with the idle array on VOUT."""
     supply, reference = design["supply"], design["reference"]
     gain = 1 + design["divider"]["r1_over_r2"]
     cases = {}
@@ -530,6 +549,10 @@ def loop_cases(design, states, amp, size, divider, cc, cl_units, rz_ohm):
                     key = f"{name} {vdd:.2f} V {mode} {iload * 1e6:g} uA"
                     cases[key] = loop_case(design, state, amp, size, divider, vdd, vref * gain, iload, cc, cl_units,
                                            rz_ohm)
+                if sram is not None:
+                    key = f"{name} {vdd:.2f} V {mode} array"
+                    cases[key] = loop_case(design, state, amp, size, divider, vdd, vref * gain, 0.0, cc, cl_units,
+                                           rz_ohm, array_load(sram, name, mode))
     return cases
 
 
@@ -578,8 +601,9 @@ def current_budget(design, states, amp, bias_report, divider):
 #  Sizing
 # ---------------------------------------------------------------------------
 
-def size(design, tables_dir, bias_report, run_dir):
-    """Sizes of every regulator cell and the report; nothing is written."""
+def size(design, tables_dir, bias_report, run_dir, sram=None):
+    """Sizes of every regulator cell and the report; nothing is written.
+    sram is the SRAM rail report, whose idle array joins the loop cases."""
     states = corner_states(design, tables_dir, bias_report)
     amp = size_amplifier(design, states["tt_27"], bias_report)
     pass_size, rows, ranges = choose_pass(design, states, amp)
@@ -591,7 +615,7 @@ def size(design, tables_dir, bias_report, run_dir):
     looping = design["loop"]
     cl_units = int(looping["cl_units"])
     cc_unit = cmim_capacitance(looping["cc_unit_um"], looping["cc_unit_um"], "tt_27")
-    cases = loop_cases(design, states, amp, pass_size, divider, cc_unit, cl_units, zero["ohm"])
+    cases = loop_cases(design, states, amp, pass_size, divider, cc_unit, cl_units, zero["ohm"], sram)
     params = {key: value[0] for key, value in cases.items()}
     counts = list(range(int(looping["cc_units_min"]), int(looping["cc_units_max"]) + 1))
     by_corner = {}
@@ -799,14 +823,16 @@ def report_text(report):
 
 
 def main(argv):
-    if len(argv) != 4:
-        raise SystemExit("usage: python3 -m nahwake.regulator DESIGN.toml TABLES_DIR BIAS_REPORT.json OUT_DIR")
-    design_path, tables_dir, bias_path, out_dir = argv
+    if len(argv) != 5:
+        raise SystemExit("usage: python3 -m nahwake.regulator DESIGN.toml TABLES_DIR BIAS_REPORT.json "
+                         "SRAM_RAIL_REPORT.json OUT_DIR")
+    design_path, tables_dir, bias_path, sram_path, out_dir = argv
     out_dir = Path(out_dir)
     try:
         design = design_file.read(design_path)
         bias_report = json.loads(Path(bias_path).read_text())
-        sizes, report = size(design, tables_dir, bias_report, out_dir / "runs")
+        sram = json.loads(Path(sram_path).read_text())
+        sizes, report = size(design, tables_dir, bias_report, out_dir / "runs", sram)
     except (ValueError, KeyError, spice.SpiceError, OSError, loop.LoopError) as error:
         raise SystemExit(f"regulator: {error}")
     out_dir.mkdir(parents=True, exist_ok=True)

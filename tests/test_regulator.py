@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GOOD = ROOT / "designs" / "ldo.toml"
 SIZES = ROOT / "build" / "sizes"
 NETLIST = ROOT / "build" / "xschem" / "ldo.spice"
+SRAM_REPORT = ROOT / "build" / "sram" / "sram_rail_report.json"
 
 
 def built(path):
@@ -154,15 +155,34 @@ def test_bad_design_writes_no_regulator_sizes(tmp_path):
     out = tmp_path / "sizes"
     done = subprocess.run([sys.executable, "-m", "nahwake.regulator",
                            str(variant(tmp_path, r"^fingers_min .*$", "fingers_min    = 50")),
-                           str(ROOT / "build" / "tables"), str(built(SIZES / "cgm_bias_report.json")), str(out)],
+                           str(ROOT / "build" / "tables"), str(built(SIZES / "cgm_bias_report.json")),
+                           str(built(SRAM_REPORT)), str(out)],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert "regulator:" in done.stderr
     assert not out.exists()
 
 
-def test_missing_bias_report_fails(tmp_path):
+@pytest.mark.parametrize("which", ["bias", "sram"])
+def test_missing_report_fails(tmp_path, which):
+    bias_path = tmp_path / "absent.json" if which == "bias" else built(SIZES / "cgm_bias_report.json")
+    sram_path = tmp_path / "absent.json" if which == "sram" else built(SRAM_REPORT)
     done = subprocess.run([sys.executable, "-m", "nahwake.regulator", str(GOOD), str(ROOT / "build" / "tables"),
-                           str(tmp_path / "absent.json"), str(tmp_path / "sizes")],
+                           str(bias_path), str(sram_path), str(tmp_path / "sizes")],
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0 and "regulator:" in done.stderr
+    assert not (tmp_path / "sizes").exists()
+
+
+@pytest.mark.parametrize("figures", [{}, {"crail_f": -1e-12, "istandby_0p9_a": 1e-9, "istandby_0p675_a": 1e-9},
+                                     {"crail_f": "wide", "istandby_0p9_a": 1e-9, "istandby_0p675_a": 1e-9}])
+def test_garbled_sram_figures_fail(figures):
+    with pytest.raises(regulator.RegulatorError, match="SRAM rail report"):
+        regulator.array_load({"figures": {"tt_27": figures}}, "tt_27", "active")
+
+
+def test_array_cases_are_covered_by_the_chosen_cc(report):
+    array_cases = [key for key in report["loop"] if key.endswith(" array")]
+    assert len(array_cases) == 2 * 2 * len(kit.CORNER_NAMES)
+    for key in array_cases:
+        assert report["loop"][key]["pm_deg"] >= 50.0, key
