@@ -112,7 +112,7 @@ sram-cost: $(SRAM)/xschem/sram8t_array.spice
 # ---------------------------------------------------------------------------
 # The committed testbenches are netlisted, with the committed symbols.
 # signoff replaces the cells' copies in a deck with the netlist under test.
-LDO_BENCHES = dc stb stb_retention psrr
+LDO_BENCHES = dc stb stb_retention stb_array stb_retention_array psrr
 
 benches: $(BUILD)/benches/bias.sch $(BUILD)/benches/bias.spice \
          $(foreach bench,$(LDO_BENCHES),$(BUILD)/benches/$(bench).sch $(BUILD)/benches/$(bench).spice)

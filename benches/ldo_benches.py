@@ -1,8 +1,9 @@
 # ===========================================================================
 #  ldo_benches.py         Regulator testbenches and loop-gain pole fit
 # ===========================================================================
-# Writes the dc, stb, stb_retention and psrr testbenches of ldo, and runs
-# after each stb run as signoff's post script to print the fitted poles.
+# Writes the dc, stb, stb_retention, stb_array, stb_retention_array and psrr
+# testbenches of ldo, and runs after each stb run as signoff's post script to
+# print the fitted poles.
 
 import json
 import math
@@ -18,6 +19,10 @@ from nahwake import xschem
 GENERATOR = "python3 -m benches.ldo_benches"
 LOOP_FILE = "stb_loop.txt"
 PORTS     = ["VDD", "VSS", "EN", "VREF", "VOUT", "VSENSE"]
+
+# signoff reads the bench model of the SRAM rail into the deck, with $ROOT
+# set to the project's root, so the deck runs from any run folder.
+RAIL_MODEL = "$ROOT/build/sram/sram_rail_bench.spice"
 
 # Reference levels
 VREF_ACTIVE    = 0.6
@@ -89,12 +94,15 @@ meas ac psrr_1m_db find psrr at=1e6
 .endc
 """.format(points=POINTS_PER_DECADE)
 
-# Bench name, VREF, the net on VSENSE, whether VDD carries the ac source, analyses
+# Bench name, VREF, the net on VSENSE, whether VDD carries the ac source,
+# the load on VOUT (the iload source or the SRAM rail model), analyses
 BENCHES = {
-    "dc":            (VREF_ACTIVE,    "vout",   False, DC_CONTROL),
-    "stb":           (VREF_ACTIVE,    "vsense", False, STB_CONTROL),
-    "stb_retention": (VREF_RETENTION, "vsense", False, STB_CONTROL),
-    "psrr":          (VREF_ACTIVE,    "vout",   True,  PSRR_CONTROL),
+    "dc":                  (VREF_ACTIVE,    "vout",   False, "iload", DC_CONTROL),
+    "stb":                 (VREF_ACTIVE,    "vsense", False, "iload", STB_CONTROL),
+    "stb_retention":       (VREF_RETENTION, "vsense", False, "iload", STB_CONTROL),
+    "stb_array":           (VREF_ACTIVE,    "vsense", False, "array", STB_CONTROL),
+    "stb_retention_array": (VREF_RETENTION, "vsense", False, "array", STB_CONTROL),
+    "psrr":                (VREF_ACTIVE,    "vout",   True,  "iload", PSRR_CONTROL),
 }
 
 
@@ -120,7 +128,7 @@ def schematic(bench, sizes):
         raise BenchError(f"sizes file is of cell {sizes.get('cell')!r}, not ldo")
     if list(sizes.get("ports", [])) != PORTS:
         raise BenchError(f"ldo ports {sizes.get('ports')} differ from {PORTS}")
-    vref, sense, supply_ac, control = BENCHES[bench]
+    vref, sense, supply_ac, load, control = BENCHES[bench]
     vout = vref * DIVIDER_GAIN
     nets = {"VDD": "vdd", "VSS": "0", "EN": "vdd", "VREF": "vref", "VOUT": "vout", "VSENSE": sense}
 
@@ -135,8 +143,12 @@ def schematic(bench, sizes):
     supply = "dc \\{vdd\\} ac 1" if supply_ac else "dc \\{vdd\\}"
     lines += _source("vsource.sym", -300, 0, "VDD", supply, "vdd", "0", 11)
     lines += _source("vsource.sym", -400, 0, "VREF", f"dc {vref:g}", "vref", "0", 13)
-    lines += _source("vsource.sym", 300, 0, "VLOAD", "dc 0", "vout", "nload", 15)
-    lines += _source("isource.sym", 300, 120, "ILOAD", "dc \\{iload\\}", "nload", "0", 17)
+    if load == "iload":
+        lines += _source("vsource.sym", 300, 0, "VLOAD", "dc 0", "vout", "nload", 15)
+        lines += _source("isource.sym", 300, 120, "ILOAD", "dc \\{iload\\}", "nload", "0", 17)
+    else:
+        rail = f".include {RAIL_MODEL}\nXRAIL vout 0 sram_rail"
+        lines.append(f'C {{code.sym}} 300 200 0 0 {{name=RAIL only_toplevel=true value="{rail}"}}')
 
     # Loop probe
     if sense == "vsense":

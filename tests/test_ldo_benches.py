@@ -227,6 +227,14 @@ def test_benches_are_generated_and_instantiate_ldo():
         assert lines[-1] == ".end"
 
 
+def test_array_benches_load_vout_with_the_rail_model_alone():
+    for name in ("stb_array", "stb_retention_array"):
+        lines = [line.strip() for line in (BENCHES / f"{name}.spice").read_text().splitlines()]
+        assert f".include {bench.RAIL_MODEL}" in lines
+        assert "XRAIL vout 0 sram_rail" in lines
+        assert not any(line.lower().startswith(("iload", "vload")) for line in lines)
+
+
 def test_sizes_of_another_cell_fail():
     with pytest.raises(bench.BenchError, match="not ldo"):
         bench.schematic("dc", {"cell": "cgm_bias", "ports": bench.PORTS})
