@@ -233,6 +233,39 @@ Each point of the table is the mean wake current within half a step of it,
 less CRAIL times the ramp rate, and never less than the static current, so
 a rail at rest draws the standby current.
 
+A signoff deck does not learn the corner it runs at, so the stb benches with
+the array (``stb_array`` and ``stb_retention_array``) read one bench model,
+``build/sram/sram_rail_bench.spice``, at every corner. ``make sram-rail``
+writes it from the rail report with ``python3 -m nahwake.sram --bench``. Its
+CRAIL is the largest rail capacitance over the corners and its current
+BSTANDBY is the static current table of the corner with the least standby
+current. The lighter load gives the lower gm of the pass device, which is
+the worse case for the phase margin. The static table is used rather than
+the wake table, because the wake table holds the flip current near 0.65 V
+at ss_0, and its slope there would place a negative conductance on VOUT
+near the retention level. The writer fails unless the conditions below hold,
+and the figures of 3.2 meet them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Condition
+     - Limit
+     - Figures of 3.2
+   * - standby current at every corner and both rail voltages
+     - below 0.5 uA (5% of the divider's 10 uA)
+     - 440 nA at ff_85
+   * - spread of Crail over the corners
+     - under 2%
+     - 1.9% (ff_0 against ss_85)
+   * - corner of the least standby current
+     - one corner at both rail voltages
+     - ss_0
+
+With these figures the bench model carries 0.681 pF (ff_0) and the standby
+table of ss_0.
+
 5. Limits of the model
 ======================
 
