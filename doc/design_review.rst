@@ -40,9 +40,14 @@ coverage and is marked open.
      - The 90 kOhm divider is the minimum load, and phase_margin also runs at
        no external load.
      - Covered in part: the divider is 90 kOhm of rppd (R1 one 30 kOhm unit,
-       R2 two), and the stb bench runs phase_margin at 0, 10 uA and 1 mA and
-       the project row phase_margin_retention on the schematic. Open, step
-       3: settle with the SRAM rail model.
+       R2 two). On the schematic the stb bench runs phase_margin at 0,
+       10 uA and 1 mA, the project row phase_margin_retention runs at no
+       external load, and the stb_array and stb_retention_array benches run
+       the project rows phase_margin_array and phase_margin_retention_array
+       with the SRAM rail model on VOUT and no external load. The least of
+       them is 50.8 degrees (retention with the array, ff_85, 1.32 V) in
+       ``signoff run signoff/ldo.toml`` on the commit that added those
+       benches. Open, step 3: settle with the SRAM rail model.
    * - R3
      - Iq reaches 42 uA to 58 uA at ff_85, 1.32 V and 1 mA once the sense
        branch and corner scaling are counted.
@@ -86,8 +91,13 @@ coverage and is marked open.
      - high
      - The enable bench uses an SRAM rail model, compared once with the full
        array.
-     - ``doc/ci_time.rst`` keeps the measured times. Open, step 3: the rail
-       model against the full array.
+     - Covered in part: ``make sram-rail`` writes the rail model of every
+       corner from the schematic-level 16x16 array (SRAM rail model,
+       section 3), and CI time, section 1, gives the cost of the rail model
+       (4.3 CPU-minutes) and of one 3 us transient of the whole array
+       (70.7 s of ngspice CPU time). Open, step 3: the enable bench is not
+       built, so the comparison of the rail model with the full array on it
+       is not made yet.
    * - R8
      - The input pair's source sits at 0.35 V to 0.45 V, past a VSB grid that
        ends at 0.3 V.
@@ -195,9 +205,10 @@ coverage and is marked open.
 2. Cases of the second plan review
 ==================================
 
-Two cases were raised by a second reading of the plan and the specification.
-Both hold for the plan as written, and both concern parts that are not built
-yet, so each stands in ``signoff/pending`` under its own key.
+Two cases were raised by a second reading of the plan and the specification,
+and both hold for the plan as written. S1 concerns a part that is not built
+yet, so it stands in ``signoff/pending`` under its own key. S2 is covered on
+the schematic by four stb benches.
 
 .. list-table::
    :header-rows: 1
@@ -221,4 +232,54 @@ yet, so each stands in ``signoff/pending`` under its own key.
      - stb runs at VREF 0.6 V and 0.45 V, each with and without the array's
        rail capacitance, each held to 45 degrees, and the tool chooses Cc over
        all four.
-     - not built yet (``brief:case:stb_retention_array``)
+     - Covered on the schematic, see below.
+
+The four stb cases of S2 run as the project rows below, on the schematic of
+``ldo`` at both supply ends. Each row at every corner has a twin with 40
+samples at tt_27. The array cases load VOUT with the SRAM rail model alone,
+whose rail capacitance is 0.681 pF at the largest (ff_0). The
+schematic-level array gives about 0.67 pF at every corner, against the 2 pF
+that the plan assumed, so the array lowers the worst margin by only 1.3 to
+1.4 degrees. The figures come from ``signoff run signoff/ldo.toml`` on the
+commit that added the array benches. Every worst figure at every corner lies
+at ff_85 and 1.32 V, and every worst sample at 1.32 V.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 34 10 14 12 12
+
+   * - Bench
+     - Row at every corner
+     - VREF (V)
+     - Load on VOUT
+     - Worst corner (deg)
+     - Worst sample (deg)
+   * - stb
+     - phase_margin_corners
+     - 0.6
+     - 0, 10 uA, 1 mA
+     - 56.7
+     - 60.1
+   * - stb_retention
+     - phase_margin_retention_corners
+     - 0.45
+     - none
+     - 52.1
+     - 54.7
+   * - stb_array
+     - phase_margin_array_corners
+     - 0.6
+     - array
+     - 55.3
+     - 58.7
+   * - stb_retention_array
+     - phase_margin_retention_array_corners
+     - 0.45
+     - array
+     - 50.8
+     - 53.4
+
+The sizing tool chose Cc over all four cases at every corner and supply end
+as 10 units of 0.152 pF (1.52 pF), with 50.4 degrees predicted at its worst
+case (ss_85, 1.32 V, retention with the array). At ff_85 and 1.32 V it
+predicts 57.6 and 51.1 degrees for the two array cases.
