@@ -11,14 +11,14 @@ CI time
 
 ``.ci/run`` prints the wall time of each part as it ends. The table below
 gives those times from two runs of ``bash .ci/run`` on fresh clones of the
-commit that added the drain saturation voltage to the finger-width tables,
-with an empty HOME: one with all 8 cores of this machine, and one held to 2
-cores with ``taskset``, where ``nproc`` and so the job count give 2. The
-Python packages were already installed, so set-up took 1 s in both.
+commit that reverted gate_boost from the ldo schematic, with an empty HOME:
+one with all 8 cores of this machine, and one held to 2 cores with
+``taskset``, where ``nproc`` and so the job count give 2. The Python
+packages were already installed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 14 14 42
+   :widths: 20 12 12 56
 
    * - Part
      - 8 cores (s)
@@ -26,43 +26,51 @@ Python packages were already installed, so set-up took 1 s in both.
      - Contents
    * - set-up
      - 1
-     - 1
+     - 2
      - ``make setup``: pip install of ``requirements.txt``
    * - tables
-     - 25
-     - 58
+     - 26
+     - 62
      - 70 ngspice sweeps of 40 devices each (5 finger widths, 8 lengths)
+   * - sram-rail
+     - 49
+     - 131
+     - ten transients and ac runs of the 16x16 array, and the bench model
    * - sizes
-     - 6
-     - 5
-     - loop solution and 23 short ngspice operating points
+     - 31
+     - 33
+     - bias and regulator sizing: the window, the loop cases and short operating points
    * - schematics
      - 0
      - 0
-     - xschem writes and netlists ``cgm_bias``
+     - xschem writes and netlists the eight cells
    * - layouts
      - 1
      - 1
      - ``cgm_bias`` and the six primitive samples
+   * - benches
+     - 2
+     - 2
+     - the bias, dc, stb, psrr and array testbenches
    * - tests
-     - 9
-     - 8
-     - ``make test``: 278 pytest cases
+     - 31
+     - 38
+     - ``make test``: 520 pytest cases
    * - signoff
-     - 6
-     - 9
-     - drc, lvs and pex of seven cells, no bench yet
+     - 159
+     - 383
+     - drc, lvs and pex of seven cells, and seven testbenches on the ldo schematic over the corners and 40 samples
    * - total
-     - 49
-     - 82
+     - 300
+     - 652
      -
 
 The table build is held to one ngspice run per device, corner and VSB, 70 in
 all, because every finger width and length sits on the nodes of one sweep.
 Its ngspice CPU time, which ``python3 -m nahwake.tables`` prints as
-``ngspice_cpu_s``, was 94.0 s in the 2-core run and 92.8 s in a build on 8
-cores of the same commit, against a budget of 2 minutes. Before the finger
-widths were added the 70 sweeps held 7 devices each and took 61 s to 83 s.
+``ngspice_cpu_s``, was 96.1 s in the 2-core run and 89.9 s in the 8-core
+run, against a budget of 2 minutes. Before the finger widths were added the
+70 sweeps held 7 devices each and took 61 s to 83 s.
 
 One transistor-level transient of the whole 16x16 ``sram8t_array`` over
 3 us took 70.7 s of ngspice CPU time (72.2 s of wall time) on one core, at
@@ -76,8 +84,8 @@ model itself (``make sram-rail``, ten array runs and one cell point) took
 =======================
 
 The plan estimates about 90 CPU-minutes for a whole CI run once every bench
-is built. Of its parts only the gm/ID tables, pytest and the drc, lvs and pex
-of ``cgm_bias`` run so far. The table below sets those parts beside their
+is built. The 2-core run above took 10.9 minutes of wall time, about 22
+CPU-minutes. The table below sets the parts built so far beside their
 estimate.
 
 .. list-table::
@@ -87,14 +95,17 @@ estimate.
    * - Estimate of the plan
      - CPU-min
      - Measured so far
+   * - dc, psrr, stb (with the retention and array cases)
+     - 6
+     - about 13 CPU-min of the signoff part on 2 cores, with the drc, lvs
+       and pex of the cells
+   * - SRAM rail model (no line of the plan)
+     - 0
+     - 4.3 CPU-min
    * - gm/ID tables, pytest, prediction study
      - 10
-     - about 1.9 CPU-min for tables, sizes and pytest, with no prediction
+     - about 3.5 CPU-min for tables, sizes and pytest, with no prediction
        study yet
-   * - drc, lvs, pex of both configurations
-     - 6
-     - 10 s of wall time on 2 cores for ``cgm_bias`` and the samples, with no
-       ``ldo`` layout yet
-   * - every bench and fault
-     - 74
+   * - load_step, enable, startup, readback, faults, layouts of ldo
+     - 72
      - none built yet
