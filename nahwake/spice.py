@@ -108,6 +108,26 @@ def parse_measures(text, names, source="ngspice output"):
     return values
 
 
+def read_columns(path, what, error=None):
+    """Header words and rows of numbers of a file that wrdata wrote. A
+    missing file, an unparsed line or a value that is not finite raises
+    error (SpiceError by default), naming what."""
+    import numpy as np
+    error = SpiceError if error is None else error
+    path = Path(path)
+    try:
+        with open(path) as handle:
+            header = handle.readline().split()
+            rows = np.loadtxt(handle, ndmin=2)
+    except FileNotFoundError as failure:
+        raise error(f"{what} {path} was not written") from failure
+    except ValueError as failure:
+        raise error(f"{what} {path} has an unparsed line: {failure}") from failure
+    if not np.all(np.isfinite(rows)):
+        raise error(f"{what} {path} holds non-finite values")
+    return header, rows
+
+
 # ---------------------------------------------------------------------------
 #  Deck preparation
 # ---------------------------------------------------------------------------

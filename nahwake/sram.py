@@ -182,21 +182,11 @@ def _model_of(device):
 
 def read_wake(path):
     """Time, rail voltage and rail current (into the array) of the wake run."""
-    path = Path(path)
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except FileNotFoundError as error:
-        raise SramError(f"wake output {path} was not written") from error
-    except ValueError as error:
-        raise SramError(f"wake output {path} has an unparsed line: {error}") from error
+    header, rows = spice.read_columns(path, "wake output", SramError)
     if header != ["time", "v(vddc)", "i(vddc)"]:
         raise SramError(f"wake output {path} has columns {header}, expected time v(vddc) i(vddc)")
     if rows.ndim != 2 or rows.shape[1] != 3 or rows.shape[0] < 50:
         raise SramError(f"wake output {path} has shape {rows.shape}, expected at least 50 rows of 3")
-    if not np.all(np.isfinite(rows)):
-        raise SramError(f"wake output {path} holds non-finite values")
     time_s, voltage, current = rows[:, 0], rows[:, 1], -rows[:, 2]
     if np.any(np.diff(time_s) <= 0):
         raise SramError(f"wake output {path} has time points out of order")
@@ -212,21 +202,11 @@ def table_points():
 
 def read_static(path):
     """Static current of the idle array on the table's voltage points, rising order."""
-    path = Path(path)
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except FileNotFoundError as error:
-        raise SramError(f"static sweep output {path} was not written") from error
-    except ValueError as error:
-        raise SramError(f"static sweep output {path} has an unparsed line: {error}") from error
+    header, rows = spice.read_columns(path, "static sweep output", SramError)
     points = table_points()
     if header != ["v-sweep", "istatic"] or rows.shape != (len(points), 2):
         raise SramError(f"static sweep output {path} has columns {header} and shape {rows.shape}, "
                         f"expected v-sweep istatic and {len(points)} rows")
-    if not np.all(np.isfinite(rows)):
-        raise SramError(f"static sweep output {path} holds non-finite values")
     rows = rows[::-1]
     if np.max(np.abs(rows[:, 0] - points)) > 1e-6:
         raise SramError(f"static sweep output {path} does not follow the table's voltage points")

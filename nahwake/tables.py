@@ -187,24 +187,13 @@ def sweep_deck(device, corner, grid, vsb):
 def read_sweep(path, device, grid):
     """Quantities of one sweep as arrays of shape (widths, lengths, vds, vgs),
     per um of width."""
-    path = Path(path)
     vectors = ["v(g)", "v(d)", *sweep_vectors(device, grid)]
-    try:
-        with open(path) as handle:
-            header = handle.readline().split()
-            rows = np.loadtxt(handle, ndmin=2)
-    except FileNotFoundError as error:
-        raise TableError(f"sweep output {path} was not written") from error
-    except ValueError as error:
-        raise TableError(f"sweep output {path} has an unparsed line: {error}") from error
-
+    header, rows = spice.read_columns(path, "sweep output", TableError)
     if header != ["v-sweep", *vectors]:
         raise TableError(f"sweep output {path} has unexpected columns")
     if rows.shape != (grid.points, len(vectors) + 1):
         raise TableError(f"sweep output {path} has shape {rows.shape}, "
                          f"expected {(grid.points, len(vectors) + 1)}")
-    if not np.all(np.isfinite(rows)):
-        raise TableError(f"sweep output {path} holds non-finite values")
 
     # Rows run over VGS inside VDS, in the device's own polarity.
     sign = POLARITY[device]
