@@ -8,7 +8,7 @@ BUILD   = build
 
 # Every cell with a schematic, and the cells drawn on their own. A cell's
 # sizes file is $(BUILD)/sizes/<cell>.json.
-REGULATOR_CELLS = error_amp pass_device divider ccomp cload ldo
+REGULATOR_CELLS = error_amp pass_device divider ccomp cload gate_boost ldo
 CELLS           = cgm_bias $(REGULATOR_CELLS) bitcell8t
 LAYOUT_CELLS    = cgm_bias
 

@@ -63,11 +63,17 @@ RANGES = {
     ("loop", "cc_units_max"):            (1.0, 200.0),
     ("loop", "pm_target_deg"):           (45.0, 90.0),
     ("loop", "rz_kohm"):                 (1.0, 100.0),
+    ("boost", "cdet_units"):             (1.0, 40.0),
+    ("boost", "mirror_ratio"):           (1.0, 8.0),
+    ("boost", "sink_units"):             (1.0, 32.0),
+    ("boost", "limit_units"):            (1.0, 80.0),
+    ("boost", "arm_ratio"):              (1.0, 4.0),
     ("loop", "psrr_margin_db"):          (0.0, 20.0),
 }
 
 # Keys that count devices, fingers or units must be whole numbers.
-WHOLE = {key for key in RANGES if key[1].endswith(("_units", "_min", "_max")) and key[0] in ("amplifier", "pass", "loop")}
+WHOLE = {key for key in RANGES if key[1].endswith(("_units", "_min", "_max", "_ratio"))
+         and key[0] in ("amplifier", "pass", "loop", "boost")}
 WHOLE |= {("bias", "mirror_units"), ("pass", "fingers_min"), ("pass", "fingers_max")}
 
 

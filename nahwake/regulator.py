@@ -511,7 +511,11 @@ def loop_case(design, state, amp, size, divider, vdd, vout, iload, cc, cl_units,
     gma, roa, supply_gain, c_out = output_resistance(amp, state, vdd, op, gate)
     pair_cap = sum(total(q, state.nmos, amp.pair, vref - op["vs_pair"], op["vfold"] - op["vs_pair"], op["vs_pair"])
                    for q in ("cgg", "cgsol", "cgdol"))
-    cl = cl_units * cmim_capacitance(design["loop"]["cl_unit_um"], design["loop"]["cl_unit_um"], state.name) + array_c
+    # The boost's Cdet ties VOUT to the low-impedance detector diode.
+    side = design["loop"]["cc_unit_um"]
+    detector = design["boost"]["cdet_units"] * cmim_capacitance(side, side, state.name)
+    cl = cl_units * cmim_capacitance(design["loop"]["cl_unit_um"], design["loop"]["cl_unit_um"], state.name)
+    cl += array_c + detector
     params = loop.LoopParams(
         gma=gma, roa=roa, c1=c_out + WIRE_F, cgs1=total("cgs") + total("cgsol"),
         cgd1=total("cgd") + total("cgdol"), gm1=total("gm"), gds1=total("gds"),
@@ -576,6 +580,14 @@ def loop_figures(params, cc):
 #  Current budget
 # ---------------------------------------------------------------------------
 
+def boost_mirror_current(design, state, unit, vdd):
+    """Current of the boost's detector mirror at rest, with its drain near
+    VSS, so that its channel-length modulation counts."""
+    vsg = vgs_for(state.pmos, BOOST_FAST, unit, None)
+    mirror = Mos(BOOST_FAST.w, int(design["boost"]["mirror_ratio"]), BOOST_FAST.l)
+    return device(state.pmos, mirror).id(vsg, min(vdd, tables.VOLTAGE_MAX))
+
+
 def current_budget(design, states, amp, bias_report, divider):
     """Supply current less the load, per corner and supply end, by branch."""
     supply = design["supply"]
@@ -590,6 +602,7 @@ def current_budget(design, states, amp, bias_report, divider):
                 "startup_residual": residual,
                 "amplifier":        (2 * amp.source_units) * unit,
                 "bias_lines":       3 * unit,
+                "boost":            3 * unit + boost_mirror_current(design, state, unit, vdd),
                 "divider":          vout / (3 * divider["unit_kohm"] * 1e3 * state.r_factor),
             }
             rows.append({"corner": name, "vdd": vdd, **{key: value * 1e6 for key, value in branches.items()},
@@ -751,6 +764,8 @@ def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
     for index in range(cl_units):
         cload.cap(f"C{index + 1}", "PLUS", "MINUS", design["loop"]["cl_unit_um"], "cl")
 
+    boost = boost_cell(design, amp)
+
     # The block; the MIM top plates face the pass gate and VOUT, so that
     # the bottom plates' substrate capacitance sits on VOUT and VSS
     top = _Cell("ldo", ("VDD", "VSS", "EN", "VREF", "VOUT", "VSENSE"), ("inout", "inout", "in", "in", "out", "in"))
@@ -761,7 +776,59 @@ def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
     top.cell("XDIV", "divider", {"VSENSE": "VSENSE", "TAP": "tap", "VSS": "VSS"}, "divider")
     top.cell("XCC", "ccomp", {"PLUS": "gate", "MINUS": "VOUT", "VSS": "VSS"}, "cc")
     top.cell("XCL", "cload", {"PLUS": "VOUT", "MINUS": "VSS"}, "cl")
-    return [amp_cell.sizes, pass_cell.sizes, div.sizes, ccomp.sizes, cload.sizes, top.sizes]
+    top.cell("XBST", "gate_boost", {"VDD": "VDD", "VSS": "VSS", "VOUT": "VOUT", "TAP": "tap", "VREF": "VREF",
+                                    "GATE": "gate", "PBIAS": "pbias"}, "boost")
+    return [amp_cell.sizes, pass_cell.sizes, div.sizes, ccomp.sizes, cload.sizes, boost.sizes, top.sizes]
+
+
+# ---------------------------------------------------------------------------
+#  Gate boost
+# ---------------------------------------------------------------------------
+# A fall of VOUT draws Cdet dV/dt out of the detector diode, whose mirror
+# then outruns a standing sink and flips node m to the rail, so the switch
+# pulls the pass gate down through a current limit. A slow change of VOUT
+# stays under the sink, so at DC m sits at VSS and nothing flows. The arm
+# comparator opens the path only while TAP is below VREF plus its built-in
+# offset, so the fall of VOUT after a load release does not fire it.
+
+BOOST_FAST = Mos(1.0, 1, 0.3)        # detector diode, a short device for speed
+BOOST_SWITCH = Mos(1.0, 1, 0.13)     # the switch that node m drives
+BOOST_ARM = Mos(2.0, 1, 0.2)         # the arm switch in series with it
+BOOST_PAIR = Mos(2.0, 1, 1.0)        # arm comparator pair
+
+
+def boost_cell(design, amp):
+    """Sizes document of gate_boost, in the bias units of the amplifier."""
+    boost = design["boost"]
+    n, p = "nmos", "pmos"
+    cell = _Cell("gate_boost", ("VDD", "VSS", "VOUT", "TAP", "VREF", "GATE", "PBIAS"),
+                 ("inout", "inout", "in", "in", "in", "out", "in"))
+    unit_n = amp.unit_tail
+
+    # Bias line
+    cell.mos("MPB", p, "vbb", "PBIAS", "VDD", "VDD", amp.unit_p, "bias")
+    cell.mos("MNB", n, "vbb", "vbb", "VSS", "VSS", unit_n, "bias")
+
+    # Detector and the standing sink
+    cell.mos("MPD", p, "det", "det", "VDD", "VDD", BOOST_FAST, "detector")
+    cell.mos("MNS", n, "det", "vbb", "VSS", "VSS", unit_n, "detector")
+    for index in range(int(boost["cdet_units"])):
+        cell.cap(f"CD{index + 1}", "det", "VOUT", design["loop"]["cc_unit_um"], "detector")
+    cell.mos("MPM", p, "m", "det", "VDD", "VDD", BOOST_FAST, "detector", int(boost["mirror_ratio"]))
+    cell.mos("MNSUB", n, "m", "vbb", "VSS", "VSS", unit_n, "detector", unit_n.ng * int(boost["sink_units"]))
+
+    # Pull-down path: arm switch, switch, current limit
+    cell.mos("MSA", n, "GATE", "arm", "pa", "VSS", BOOST_ARM, "switch")
+    cell.mos("MNO", n, "pa", "m", "pb", "VSS", BOOST_SWITCH, "switch")
+    cell.mos("MCL", n, "pb", "vbb", "VSS", "VSS", unit_n, "limit", unit_n.ng * int(boost["limit_units"]))
+
+    # Arm comparator, its VREF side wider by arm_ratio
+    cell.mos("MA1", n, "arm", "TAP", "ct", "VSS", BOOST_PAIR, "arm")
+    cell.mos("MA2", n, "ad", "VREF", "ct", "VSS", BOOST_PAIR, "arm", int(boost["arm_ratio"]))
+    cell.mos("MAT", n, "ct", "vbb", "VSS", "VSS", unit_n, "arm")
+    cell.mos("MAL1", p, "ad", "ad", "VDD", "VDD", amp.unit_p, "arm")
+    cell.mos("MAL2", p, "arm", "ad", "VDD", "VDD", amp.unit_p, "arm")
+    return cell
 
 
 # ---------------------------------------------------------------------------
@@ -815,10 +882,11 @@ def report_text(report):
                      f"{entry['psrr_10k_db']:8.1f}  {entry['psrr_1m_db']:4.1f}")
 
     lines += ["", "Quiescent current (uA), supply less load"]
-    lines.append("corner    vdd   bias core  start-up  amplifier  bias lines  divider  total")
+    lines.append("corner    vdd   bias core  start-up  amplifier  bias lines  boost  divider  total")
     for row in report["budget"]:
         lines.append(f"{row['corner']:<8} {row['vdd']:.2f}   {row['bias_core']:9.2f}  {row['startup_residual']:8.2f}  "
-                     f"{row['amplifier']:9.2f}  {row['bias_lines']:10.2f}  {row['divider']:7.2f}  {row['total']:5.2f}")
+                     f"{row['amplifier']:9.2f}  {row['bias_lines']:10.2f}  {row['boost']:5.2f}  {row['divider']:7.2f}  "
+                     f"{row['total']:5.2f}")
     return "\n".join(lines) + "\n"
 
 
