@@ -12,6 +12,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
 from scipy.optimize import brentq
 
 from nahwake import bias, kit, loop, spice, tables
@@ -606,7 +607,7 @@ def current_budget(design, states, amp, bias_report, divider):
                 "divider":          vout / (3 * divider["unit_kohm"] * 1e3 * state.r_factor),
             }
             rows.append({"corner": name, "vdd": vdd, **{key: value * 1e6 for key, value in branches.items()},
-                         "total": sum(branches.values()) * 1e6})
+                         "total": sum(branches.values()) * 1e6, "unit_ua": unit * 1e6})
     return rows
 
 
@@ -922,3 +923,77 @@ def _plain(value):
 
 if __name__ == "__main__":
     main(sys.argv[1:])
+
+
+# ---------------------------------------------------------------------------
+#  Transient model
+# ---------------------------------------------------------------------------
+
+PASS_GRID_VSG = 0.01     # V, steps of the pass device's current grid
+PASS_GRID_VSD = 0.02
+
+
+def pass_current_function(state, size, vdd):
+    """The pass device's current on a grid of VSG and VSD, interpolated, so
+    that the transient model does not search the tables at every step."""
+    from scipy.interpolate import RegularGridInterpolator
+    top = min(vdd, tables.VOLTAGE_MAX)
+    vsg = np.arange(0.0, top + 1e-9, PASS_GRID_VSG)
+    vsd = np.arange(0.0, top + 1e-9, PASS_GRID_VSD)
+    grid = np.array([[device(state.pmos, size).id(g, d) for d in vsd] for g in vsg])
+    interpolate = RegularGridInterpolator((vsg, vsd), grid)
+
+    def current(gate_drive, drain):
+        return float(interpolate([[min(max(gate_drive, 0.0), top), min(max(drain, 0.0), top)]])[0])
+    return current
+
+
+def boost_elements(design, state, amp, unit, vdd, gate):
+    """gate_boost's detector, switch and peak at one corner, from the tables."""
+    boost = design["boost"]
+    p, n = state.pmos, state.nmos
+    side = design["loop"]["cc_unit_um"]
+    cdet = boost["cdet_units"] * cmim_capacitance(side, side, state.name)
+    vsg = vgs_for(p, BOOST_FAST, unit, None)
+    gm = device(p, BOOST_FAST).gm(vsg, vsg)
+    mirror = boost_mirror_current(design, state, unit, vdd)
+    node = (1 + boost["mirror_ratio"]) * abs(p.total("cgg", BOOST_FAST.w, 1, BOOST_FAST.l, vsg, vsg, 0.0)) + WIRE_F
+
+    # Node m: the switch's gate and the drains of the mirror and the sink
+    vth = n.lookup("vth", BOOST_SWITCH.w, BOOST_SWITCH.l, 0.5, 0.1, 0.0)
+    c_switch = (abs(n.total("cgg", BOOST_SWITCH.w, BOOST_SWITCH.ng, BOOST_SWITCH.l, vth, 0.1, 0.0))
+                + abs(p.total("cjd", BOOST_FAST.w, int(boost["mirror_ratio"]), BOOST_FAST.l, vsg, 0.5, 0.0))
+                + abs(n.total("cjd", amp.unit_tail.w, int(boost["sink_units"]), amp.unit_tail.l, 0.3, 0.5, 0.0))
+                + WIRE_F)
+    arm_node = abs(n.total("cgg", BOOST_ARM.w, BOOST_ARM.ng, BOOST_ARM.l, 0.6, 0.1, 0.0)) + 2 * WIRE_F
+    temperature = kit.corner(state.name).temp + 273.15
+    return {"cdet": cdet, "i_bias": unit, "slope": 1.35 * 8.617e-5 * temperature, "ratio": mirror / unit,
+            "i_sink": boost["sink_units"] * unit, "t_detector": (cdet + node) / gm, "c_switch": c_switch,
+            "v_on": vth, "v_span": 0.3, "i_boost": stack_current(n, gate, vdd, boost["limit_units"] * unit),
+            "t_arm": arm_node * vdd / 2 / unit}
+
+
+def stack_current(table, gate, vdd, limit):
+    """A bound on the boost's pull-down current: each switch, fully on,
+    with the whole pass-gate voltage across it, and the current limit."""
+    arm, switch = device(table, BOOST_ARM), device(table, BOOST_SWITCH)
+    return min(arm.id(vdd, gate), switch.id(vdd, gate), limit)
+
+
+def transient_model(design, state, amp, pass_size, divider, vdd, params):
+    """The transient model of one corner and supply end from the loop elements
+    of its 10 uA case."""
+    from nahwake import transient
+    unit = state.unit(vdd, design["supply"])
+    vout = design["reference"]["vref_active"] * (1 + design["divider"]["r1_over_r2"])
+    side = design["loop"]["cc_unit_um"]
+    gate = pass_gate(state, pass_size, design["load"]["iload_min"] + divider_current(design, state, vout), vdd, vout)
+    elements = boost_elements(design, state, amp, unit, vdd, gate)
+    temperature = kit.corner(state.name).temp + 273.15
+    return transient.Model(
+        vdd=vdd, vout=vout, vref=design["reference"]["vref_active"], r_divider=params.r1 + params.r2,
+        cl=params.cl, cc=params.cc, rz=params.rz, c_gate=params.c1 + params.cgs1, c_bridge=params.cgd1,
+        gma=params.gma, i_amp=amp.tail_units * unit,
+        arm_offset=transient.SLOPE_FACTOR * transient.THERMAL_V * temperature * math.log(design["boost"]["arm_ratio"]),
+        pass_id=pass_current_function(state, pass_size, vdd), **elements)
+
