@@ -792,7 +792,7 @@ def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
 # comparator opens the path only while TAP is below VREF plus its built-in
 # offset, so the fall of VOUT after a load release does not fire it.
 
-BOOST_FAST = Mos(1.0, 1, 0.3)        # detector diode, a short device for speed
+BOOST_FAST = Mos(2.0, 1, 0.5)        # detector diode and mirror, short for speed
 BOOST_SWITCH = Mos(1.0, 1, 0.13)     # the switch that node m drives
 BOOST_ARM = Mos(2.0, 1, 0.2)         # the arm switch in series with it
 BOOST_PAIR = Mos(2.0, 1, 1.0)        # arm comparator pair
