@@ -78,6 +78,15 @@ $(BUILD)/gds/cgm_bias.gds: $(BUILD)/sizes/cgm_bias.json $(wildcard nahwake/layou
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) -m nahwake.layout.cgm_bias $< $@
 
+# The transient model of the load step, the release and the wake, over
+# every corner and the boost's variations; its start-up terms simulate the
+# generated cgm_bias netlist.
+transient: $(BUILD)/sizes/ldo_transient.json
+
+$(BUILD)/sizes/ldo_transient.json: $(REGULATOR_SIZES) $(NETLISTS) nahwake/transient.py
+	$(PYTHON) -m nahwake.transient designs/ldo.toml $(BUILD)/tables $(BUILD)/sizes/cgm_bias_report.json \
+	    $(BUILD)/sizes/ldo_report.json $(BUILD)/xschem/cgm_bias.spice $(BUILD)/sizes --jobs $(JOBS)
+
 # ---------------------------------------------------------------------------
 #  SRAM load
 # ---------------------------------------------------------------------------
@@ -145,7 +154,7 @@ signoff: schematics layouts benches $(SRAM)/sram_rail_bench.spice
 
 # The tests read the tables, the sizes, the generated netlists and the
 # rail's bench model.
-test: $(BUILD)/.setup schematics benches $(SRAM)/sram_rail_bench.spice
+test: $(BUILD)/.setup schematics transient benches $(SRAM)/sram_rail_bench.spice
 	$(PYTHON) -m pytest -q tests
 
 clean:
