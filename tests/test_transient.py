@@ -69,7 +69,7 @@ def test_ramp_charge_matches_a_hand_calculation():
     assert (model.vout - vout[-1]) * 1e3 == pytest.approx(49.06, rel=0.02)
 
 
-def test_settle_terms_by_hand():
+def test_settle_terms_against_a_hand_calculation():
     model = flat_model(i_amp=4e-6, cc=1.6e-12, c_gate=0.1e-12)
     terms = transient.settle_terms(model, 0.2e-6, 0.45, 2e6)
     # (0.1 + 1.6) pF x 0.45 V / 4 uA = 0.191 us; 0.98 x 0.9 V x 1.6 pF / 4 uA
