@@ -93,14 +93,15 @@ sram-array: $(SRAM)/xschem/sram8t_array.spice
 $(SRAM)/xschem/sram8t_array.spice: $(BUILD)/sizes/bitcell8t.json $(BUILD)/sizes/sram8t_array.json nahwake/xschem.py
 	$(PYTHON) -m nahwake.xschem $(BUILD)/sizes/bitcell8t.json $(BUILD)/sizes/sram8t_array.json $(SRAM)/xschem $(SRAM)/xschem $(BUILD)/home
 
-sram-rail: $(SRAM)/sram_rail_tt_27.spice $(SRAM)/sram_rail_bench.spice
+sram-rail: $(SRAM)/sram_rail_tt_27.spice $(SRAM)/sram_rail_bench.spice $(SRAM)/sram_rail_wake_bench.spice
 
 $(SRAM)/sram_rail_tt_27.spice $(SRAM)/sram_rail_report.json &: $(SRAM)/xschem/sram8t_array.spice nahwake/sram.py nahwake/spice.py nahwake/kit.py signoff/ldo.limits.toml
 	$(PYTHON) -m nahwake.sram $< $(SRAM) --jobs $(JOBS)
 
-# The stb benches with the array read one model for every corner, because a
-# deck does not learn its corner.
-$(SRAM)/sram_rail_bench.spice: $(SRAM)/sram_rail_report.json nahwake/sram.py
+# The benches with the array read one model for every corner, because a
+# deck does not learn its corner: the stb benches the standby model and the
+# enable bench the wake model.
+$(SRAM)/sram_rail_bench.spice $(SRAM)/sram_rail_wake_bench.spice &: $(SRAM)/sram_rail_report.json nahwake/sram.py
 	$(PYTHON) -m nahwake.sram $(SRAM)/xschem/sram8t_array.spice $(SRAM) --bench
 
 # One 3 us transient of the whole array, for the CI time; not in CI.
@@ -112,7 +113,7 @@ sram-cost: $(SRAM)/xschem/sram8t_array.spice
 # ---------------------------------------------------------------------------
 # The committed testbenches are netlisted, with the committed symbols.
 # signoff replaces the cells' copies in a deck with the netlist under test.
-LDO_BENCHES = dc stb stb_retention stb_array stb_retention_array psrr
+LDO_BENCHES = dc dc_boost stb stb_retention stb_array stb_retention_array psrr load_step enable mode_change
 
 benches: $(BUILD)/benches/bias.sch $(BUILD)/benches/bias.spice \
          $(foreach bench,$(LDO_BENCHES),$(BUILD)/benches/$(bench).sch $(BUILD)/benches/$(bench).spice)
@@ -140,12 +141,12 @@ xschem: schematics $(BUILD)/benches/bias.sch $(foreach bench,$(LDO_BENCHES),$(BU
 #  Sign-off and tests
 # ---------------------------------------------------------------------------
 
-signoff: schematics layouts benches $(SRAM)/sram_rail_bench.spice
+signoff: schematics layouts benches $(SRAM)/sram_rail_bench.spice $(SRAM)/sram_rail_wake_bench.spice
 	signoff run signoff/ldo.toml
 
 # The tests read the tables, the sizes, the generated netlists and the
 # rail's bench model.
-test: $(BUILD)/.setup schematics benches $(SRAM)/sram_rail_bench.spice
+test: $(BUILD)/.setup schematics benches $(SRAM)/sram_rail_bench.spice $(SRAM)/sram_rail_wake_bench.spice
 	$(PYTHON) -m pytest -q tests
 
 clean:

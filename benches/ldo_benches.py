@@ -1,14 +1,14 @@
 # ===========================================================================
 #  ldo_benches.py         Regulator testbenches and loop-gain pole fit
 # ===========================================================================
-# Writes the dc, stb, stb_retention, stb_array, stb_retention_array and psrr
-# testbenches of ldo, and runs after each stb run as signoff's post script to
-# print the fitted poles.
+# Writes the testbenches of ldo, and runs after the stb and transient runs as
+# signoff's post script to print the fitted poles and the transient figures.
 
 import json
 import math
 import os
 import sys
+from collections import namedtuple
 from pathlib import Path
 
 import numpy
@@ -20,9 +20,11 @@ GENERATOR = "python3 -m benches.ldo_benches"
 LOOP_FILE = "stb_loop.txt"
 PORTS     = ["VDD", "VSS", "EN", "VREF", "VOUT", "VSENSE"]
 
-# signoff reads the bench model of the SRAM rail into the deck, with $ROOT
-# set to the project's root, so the deck runs from any run folder.
+# signoff reads the bench models of the SRAM rail into the deck, with $ROOT
+# set to the project's root, so the deck runs from any run folder. The enable
+# bench reads the model that carries the wake current.
 RAIL_MODEL = "$ROOT/build/sram/sram_rail_bench.spice"
+WAKE_MODEL = "$ROOT/build/sram/sram_rail_wake_bench.spice"
 
 # Reference levels
 VREF_ACTIVE    = 0.6
@@ -39,6 +41,34 @@ SWEEP_STOP_HZ     = 1e9
 POINTS_PER_DECADE = 50
 FIT_LOW_HZ        = 1e3
 FIT_HIGH_HZ       = 1e8
+
+# Transient runs, in seconds
+TRAN_STEP      = 1e-9
+TRAN_MAX_STEP  = 2e-9
+WAVE_FILE      = "vout_wave.txt"
+BAND           = 0.02
+HOLD           = 1e-6
+
+# Load step, 10 uA to 1 mA and back with 100 ns edges
+LOAD_LOW       = 10e-6
+LOAD_HIGH      = 1e-3
+STEP_AT        = 1e-6
+RELEASE_AT     = 5e-6
+EDGE           = 100e-9
+LOAD_STEP_STOP = 9e-6
+
+# Enable with VDD already up
+ENABLE_AT      = 0.2e-6
+ENABLE_EDGE    = 10e-9
+ENABLE_STOP    = 3.7e-6
+
+# Mode change, VREF ramped into retention and back
+ENTRY_AT          = 0.5e-6
+VREF_RAMP         = 1e-6
+RETENTION_HOLD    = 4e-6
+RETENTION_SETTLE  = 1e-6
+MODE_CHANGE_STOP  = 7e-6
+VOUT_RETENTION    = VREF_RETENTION * DIVIDER_GAIN
 
 
 class BenchError(ValueError):
@@ -94,15 +124,64 @@ meas ac psrr_1m_db find psrr at=1e6
 .endc
 """.format(points=POINTS_PER_DECADE)
 
-# Bench name, VREF, the net on VSENSE, whether VDD carries the ac source,
-# the load on VOUT (the iload source or the SRAM rail model), analyses
+# The boost's pull-down current is read on MSA, the device in series with the
+# pass gate, so these benches need the schematic's device names.
+BOOST_CURRENT = "@n.x1.xbst.xmsa.nsg13_lv_nmos[ids]"
+
+DC_BOOST_CONTROL = """
+.control
+op
+let boost_dc_na = {current} * 1e9
+print boost_dc_na
+.endc
+""".format(current=BOOST_CURRENT)
+
+# Gear integration, because the boost's current is judged
+TRAN_OPTIONS = ".option method=gear"
+
+LOAD_STEP_CONTROL = """{options}
+.control
+save v(vout) {current}
+tran {step:g} {stop:g} 0 {max_step:g}
+meas tran boost_peak_a max {current} from={start:g} to={stop:g}
+let boost_peak_ua = boost_peak_a * 1e6
+print boost_peak_ua
+wrdata {wave} v(vout)
+.endc
+""".format(options=TRAN_OPTIONS, current=BOOST_CURRENT, step=TRAN_STEP, stop=LOAD_STEP_STOP,
+           max_step=TRAN_MAX_STEP, start=STEP_AT, wave=WAVE_FILE)
+
+TRAN_CONTROL = """{options}
+.control
+save v(vout)
+tran {step:g} {{stop:g}} 0 {max_step:g}
+wrdata {wave} v(vout)
+.endc
+""".format(options=TRAN_OPTIONS, step=TRAN_STEP, max_step=TRAN_MAX_STEP, wave=WAVE_FILE)
+
+LOAD_PWL = (f"pwl(0 {LOAD_LOW:g} {STEP_AT:g} {LOAD_LOW:g} {STEP_AT + EDGE:g} {LOAD_HIGH:g} "
+            f"{RELEASE_AT:g} {LOAD_HIGH:g} {RELEASE_AT + EDGE:g} {LOAD_LOW:g})")
+ENABLE_PWL = f"pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + ENABLE_EDGE:g} \\{{vdd\\}})"
+EXIT_AT = ENTRY_AT + VREF_RAMP + RETENTION_HOLD
+VREF_PWL = (f"pwl(0 {VREF_ACTIVE:g} {ENTRY_AT:g} {VREF_ACTIVE:g} {ENTRY_AT + VREF_RAMP:g} {VREF_RETENTION:g} "
+            f"{EXIT_AT:g} {VREF_RETENTION:g} {EXIT_AT + VREF_RAMP:g} {VREF_ACTIVE:g})")
+
+# VREF, the net on VSENSE, whether VDD carries the ac source, the load on
+# VOUT, analyses and the net on EN. The loads are the iload source, a load
+# step, the SRAM rail's bench model and its wake model.
+Bench = namedtuple("Bench", "vref sense supply_ac load control enable", defaults=("vdd",))
+
 BENCHES = {
-    "dc":                  (VREF_ACTIVE,    "vout",   False, "iload", DC_CONTROL),
-    "stb":                 (VREF_ACTIVE,    "vsense", False, "iload", STB_CONTROL),
-    "stb_retention":       (VREF_RETENTION, "vsense", False, "iload", STB_CONTROL),
-    "stb_array":           (VREF_ACTIVE,    "vsense", False, "array", STB_CONTROL),
-    "stb_retention_array": (VREF_RETENTION, "vsense", False, "array", STB_CONTROL),
-    "psrr":                (VREF_ACTIVE,    "vout",   True,  "iload", PSRR_CONTROL),
+    "dc":                  Bench(VREF_ACTIVE,    "vout",   False, "iload", DC_CONTROL),
+    "dc_boost":            Bench(VREF_ACTIVE,    "vout",   False, "iload", DC_BOOST_CONTROL),
+    "stb":                 Bench(VREF_ACTIVE,    "vsense", False, "iload", STB_CONTROL),
+    "stb_retention":       Bench(VREF_RETENTION, "vsense", False, "iload", STB_CONTROL),
+    "stb_array":           Bench(VREF_ACTIVE,    "vsense", False, "array", STB_CONTROL),
+    "stb_retention_array": Bench(VREF_RETENTION, "vsense", False, "array", STB_CONTROL),
+    "psrr":                Bench(VREF_ACTIVE,    "vout",   True,  "iload", PSRR_CONTROL),
+    "load_step":           Bench(VREF_ACTIVE,    "vout",   False, "step",  LOAD_STEP_CONTROL),
+    "enable":              Bench(VREF_ACTIVE,    "vout",   False, "wake",  TRAN_CONTROL.format(stop=ENABLE_STOP), "en"),
+    "mode_change":         Bench(VREF_PWL,       "vout",   False, "array", TRAN_CONTROL.format(stop=MODE_CHANGE_STOP)),
 }
 
 
@@ -128,9 +207,8 @@ def schematic(bench, sizes):
         raise BenchError(f"sizes file is of cell {sizes.get('cell')!r}, not ldo")
     if list(sizes.get("ports", [])) != PORTS:
         raise BenchError(f"ldo ports {sizes.get('ports')} differ from {PORTS}")
-    vref, sense, supply_ac, load, control = BENCHES[bench]
-    vout = vref * DIVIDER_GAIN
-    nets = {"VDD": "vdd", "VSS": "0", "EN": "vdd", "VREF": "vref", "VOUT": "vout", "VSENSE": sense}
+    vref, sense, supply_ac, load, control, enable = BENCHES[bench]
+    nets = {"VDD": "vdd", "VSS": "0", "EN": enable, "VREF": "vref", "VOUT": "vout", "VSENSE": sense}
 
     lines = xschem._header(GENERATOR, bench)
 
@@ -139,15 +217,20 @@ def schematic(bench, sizes):
     for number, (port, _, x, y) in enumerate(xschem.symbol_pins(PORTS, sizes.get("ports_dir")), 1):
         lines.append(_label(x, y, nets[port], number, 1 if x > 0 else 0))
 
-    # Supply, reference and load
+    # Supply, enable, reference and load
     supply = "dc \\{vdd\\} ac 1" if supply_ac else "dc \\{vdd\\}"
     lines += _source("vsource.sym", -300, 0, "VDD", supply, "vdd", "0", 11)
-    lines += _source("vsource.sym", -400, 0, "VREF", f"dc {vref:g}", "vref", "0", 13)
-    if load == "iload":
+    reference = vref if isinstance(vref, str) else f"dc {vref:g}"
+    lines += _source("vsource.sym", -400, 0, "VREF", reference, "vref", "0", 13)
+    if enable != "vdd":
+        lines += _source("vsource.sym", -500, 0, "VEN", ENABLE_PWL, enable, "0", 23)
+    if load in ("iload", "step"):
+        current = "dc \\{iload\\}" if load == "iload" else LOAD_PWL
         lines += _source("vsource.sym", 300, 0, "VLOAD", "dc 0", "vout", "nload", 15)
-        lines += _source("isource.sym", 300, 120, "ILOAD", "dc \\{iload\\}", "nload", "0", 17)
+        lines += _source("isource.sym", 300, 120, "ILOAD", current, "nload", "0", 17)
     else:
-        rail = f".include {RAIL_MODEL}\nXRAIL vout 0 sram_rail"
+        model = RAIL_MODEL if load == "array" else WAKE_MODEL
+        rail = f".include {model}\nXRAIL vout 0 sram_rail"
         lines.append(f'C {{code.sym}} 300 200 0 0 {{name=RAIL only_toplevel=true value="{rail}"}}')
 
     # Loop probe
@@ -157,8 +240,13 @@ def schematic(bench, sizes):
 
     # The kit's rppd model warns of vmax during the operating-point
     # homotopy unless VOUT, the pass gate and pbias start near their values.
-    nodeset = (f".nodeset v(vout)={vout:g} v(x1.gate)=\\{{vdd-{GATE_BELOW_VDD:g}\\}} "
-               f"v(x1.pbias)=\\{{vdd-{PBIAS_BELOW_VDD:g}\\}}")
+    # With EN low the rail rests at 0 V and the gate and pbias at VDD.
+    if enable == "vdd":
+        start = VREF_ACTIVE if isinstance(vref, str) else vref
+        nodeset = (f".nodeset v(vout)={start * DIVIDER_GAIN:g} "
+                   f"v(x1.gate)=\\{{vdd-{GATE_BELOW_VDD:g}\\}} v(x1.pbias)=\\{{vdd-{PBIAS_BELOW_VDD:g}\\}}")
+    else:
+        nodeset = ".nodeset v(vout)=0 v(x1.gate)=\\{vdd\\} v(x1.pbias)=\\{vdd\\}"
     lines.append(f'C {{code.sym}} 0 200 0 0 {{name=NODESET only_toplevel=true value="{nodeset}"}}')
 
     # Analyses
@@ -305,20 +393,129 @@ def fit_figures(folder):
     return {"fit_p1_hz": p1, "fit_p2_hz": p2, "fit_zero_hz": zero}
 
 
+# ---------------------------------------------------------------------------
+#  Transient figures
+# ---------------------------------------------------------------------------
+
+def read_wave(path):
+    """Times and VOUT of the wrdata file a transient bench writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing: the transient bench wrote no waveform")
+    times, values = [], []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            time, value = (float(word) for word in line.split())
+        except ValueError:
+            raise BenchError(f"{path}:{number}: expected a time and a voltage, got {line.strip()!r}") from None
+        if not (math.isfinite(time) and math.isfinite(value)):
+            raise BenchError(f"{path}:{number}: {line.strip()!r} is not a finite point")
+        times.append(time)
+        values.append(value)
+    if len(times) < 10:
+        raise BenchError(f"{path} holds {len(times)} points, too few for a transient")
+    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        raise BenchError(f"{path}: times do not rise")
+    return numpy.array(times), numpy.array(values)
+
+
+def _window(times, start, stop):
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise BenchError(f"window {start:g} s to {stop:g} s lies outside the run, {times[0]:g} s to {times[-1]:g} s")
+    inside = (times >= start) & (times <= stop)
+    if inside.sum() < 2:
+        raise BenchError(f"the run holds fewer than two points between {start:g} s and {stop:g} s")
+    return inside
+
+
+def value_at(times, values, when):
+    if not times[0] <= when <= times[-1]:
+        raise BenchError(f"{when:g} s lies outside the run, {times[0]:g} s to {times[-1]:g} s")
+    return float(numpy.interp(when, times, values))
+
+
+def settle_time(times, values, start, target, fraction=BAND, hold=HOLD):
+    """Time from start until values are within fraction of target and stay
+    there for at least hold up to the end of the run.
+
+    The entry is interpolated on the edge of the band that was last crossed.
+    """
+    band = fraction * abs(target)
+    if not band > 0:
+        raise BenchError(f"target {target:g} gives no band")
+    _window(times, start, times[-1])
+    outside = numpy.nonzero((times >= start) & (numpy.abs(values - target) > band))[0]
+    if not len(outside):
+        return 0.0
+    last = outside[-1]
+    if last == len(times) - 1:
+        raise BenchError(f"VOUT is {values[-1]:g} V at the end of the run, outside {target:g} V +-{fraction * 100:g}%")
+    edge = target + math.copysign(band, values[last] - target)
+    share = (values[last] - edge) / (values[last] - values[last + 1])
+    entry = float(times[last] + share * (times[last + 1] - times[last]))
+    if times[-1] - entry < hold:
+        raise BenchError(f"VOUT enters the band at {entry:g} s, less than {hold:g} s before the end of the run, "
+                         f"so it is not shown to stay there")
+    return max(entry - start, 0.0)
+
+
+def final_value(times, values, fraction=BAND, hold=HOLD):
+    """VOUT at the end of the run, which must have stayed within a quarter of
+    the band over the last hold."""
+    inside = _window(times, times[-1] - hold, times[-1])
+    final = float(values[-1])
+    spread = float(numpy.max(numpy.abs(values[inside] - final)))
+    if spread > fraction * abs(final) / 4:
+        raise BenchError(f"VOUT still moves by {spread * 1e3:.2f} mV over the last {hold:g} s, so it has no final value")
+    return final
+
+
+def load_step_figures(times, values):
+    start = value_at(times, values, STEP_AT)
+    held = _window(times, STEP_AT, RELEASE_AT)
+    released = _window(times, RELEASE_AT, times[-1])
+    recover = settle_time(times, values, RELEASE_AT, start)
+    return {"vset_v": start,
+            "undershoot_mv": (start - float(numpy.min(values[held]))) * 1e3,
+            "overshoot_mv": (float(numpy.max(values[released])) - start) * 1e3,
+            "release_recover_us": recover * 1e6}
+
+
+def enable_figures(times, values):
+    final = final_value(times, values)
+    return {"vfinal_v": final, "settle_us": settle_time(times, values, ENABLE_AT, final) * 1e6}
+
+
+def mode_change_figures(times, values):
+    inside = _window(times, ENTRY_AT + VREF_RAMP + RETENTION_SETTLE, EXIT_AT)
+    error = numpy.max(numpy.abs(values[inside] - VOUT_RETENTION)) / VOUT_RETENTION
+    return {"retention_error_pct": float(error) * 100}
+
+
+TRANSIENTS = {"load_step": load_step_figures, "enable": enable_figures, "mode_change": mode_change_figures}
+
+
+def transient_figures(bench, folder):
+    return TRANSIENTS[bench](*read_wave(Path(folder) / WAVE_FILE))
+
+
 def main(argv):
     if len(argv) == 3 and argv[0] == "write":
         for path in write(argv[1], argv[2]):
             print(path)
         return
-    if len(argv) in (1, 2) and argv[0] == "fit":
+    if len(argv) in (1, 2) and argv[0] in ("fit", *TRANSIENTS):
         folder = argv[1] if len(argv) == 2 else os.environ.get("SIGNOFF_DIR")
         if not folder:
             raise BenchError("no run folder given and SIGNOFF_DIR is not set")
-        for name, value in fit_figures(folder).items():
+        figures = fit_figures(folder) if argv[0] == "fit" else transient_figures(argv[0], folder)
+        for name, value in figures.items():
             print(f"{name} = {value:.6g}")
         return
     raise SystemExit(f"usage: {GENERATOR} write SIZES.json OUT_DIR\n"
-                     f"       {GENERATOR} fit [RUN_FOLDER]")
+                     f"       {GENERATOR} fit|{'|'.join(TRANSIENTS)} [RUN_FOLDER]")
 
 
 if __name__ == "__main__":
