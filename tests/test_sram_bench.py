@@ -130,3 +130,61 @@ def test_built_model_holds_the_largest_capacitance_of_the_report(tmp_path):
                       ".control", "op", "let irail = -i(vddc)", "print irail", ".endc", ".end"]) + "\n"
     measured = spice.run(deck, tmp_path / "run", ["irail"], steps=5)
     assert measured["irail"] == pytest.approx(min(entry["istandby_0p9_a"] for entry in figures.values()), rel=0.02)
+
+
+# ---------------------------------------------------------------------------
+#  Wake bench model
+# ---------------------------------------------------------------------------
+
+def corner_model(corner, capacitance, bump_volts, bump_amps):
+    table = [(volts, 1e-11 + (bump_amps if abs(volts - bump_volts) < 1e-6 else 0.0)) for volts in sram.table_points()]
+    figures = {"crail_f": capacitance, "istandby_0p9_a": 1e-10, "istandby_0p675_a": 7e-11,
+               "iwake_peak_a": bump_amps, "iwake_peak_v": bump_volts}
+    return sram.model_text(corner, figures, table)
+
+
+@pytest.mark.parametrize("order", [("tt_27", "ss_0"), ("ss_0", "tt_27")])
+def test_wake_model_holds_the_envelope_of_the_corners(order):
+    texts = {"tt_27": corner_model("tt_27", 6.70e-13, 0.45, 2e-6), "ss_0": corner_model("ss_0", 6.75e-13, 0.625, 4e-6)}
+    models = {corner: sram.read_wake_table(texts[corner], corner) for corner in order}
+    largest, capacitance, envelope = sram.wake_envelope(models)
+    assert (largest, capacitance) == ("ss_0", 6.75e-13)
+    currents = dict(envelope)
+    assert currents[0.45] == pytest.approx(2e-6 + 1e-11)
+    assert currents[0.625] == pytest.approx(4e-6 + 1e-11)
+    assert currents[0.9] == pytest.approx(1e-11)
+
+
+def test_wake_model_without_corners_fails():
+    with pytest.raises(SramError, match="no corner"):
+        sram.wake_envelope({})
+
+
+def test_wake_model_with_a_missing_corner_file_fails(tmp_path):
+    rail = report((6.7e-13, 1.0), (6.75e-13, 2.0))
+    (tmp_path / sram.REPORT_FILE).write_text(json.dumps(rail))
+    sram.model_path(tmp_path, "tt_27").write_text(corner_model("tt_27", 6.7e-13, 0.45, 2e-6))
+    with pytest.raises(SramError, match="ff_85.*does not exist"):
+        sram.write_wake_bench_model(tmp_path)
+    assert not (tmp_path / sram.WAKE_BENCH_FILE).exists()
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda text: text.replace("0.45, ", "0.44, "), "voltage points"),
+    (lambda text: text.replace("0.9, 1", "0.9, x1"), "no number"),
+    (lambda text: text.replace("BWAKE", "BSTANDBY"), "no current table BWAKE"),
+])
+def test_garbled_wake_table_fails(change, message):
+    with pytest.raises(SramError, match=message):
+        sram.read_wake_table(change(corner_model("tt_27", 6.7e-13, 0.45, 2e-6)))
+
+
+def test_built_wake_model_carries_the_largest_wake_current():
+    path, source = BUILT / sram.WAKE_BENCH_FILE, BUILT / sram.REPORT_FILE
+    if not path.is_file() or not source.is_file():
+        pytest.fail("build/sram holds no wake bench model or rail report: run make sram-rail first")
+    figures = json.loads(source.read_text())["figures"]
+    models = {corner: sram.read_wake_table(sram.model_path(BUILT, corner).read_text(), corner) for corner in figures}
+    text = path.read_text()
+    assert text.splitlines()[1].startswith("* Bench element only")
+    assert text == sram.wake_bench_model_text(models)
