@@ -266,6 +266,14 @@ and the figures of 3.2 meet them.
 With these figures the bench model carries 0.681 pF (ff_0) and the standby
 table of ss_0.
 
+The enable bench needs the wake current instead, so ``--bench`` also writes
+``build/sram/sram_rail_wake_bench.spice`` from the five corner models. Its
+CRAIL is again the largest rail capacitance, and its current BWAKE holds at
+every voltage point the largest wake current of the five corners. The heavier
+load is the slower wake, so this envelope is the worse case for the settle
+rows. It carries the flip currents of every corner, 3.56 uA at 0.625 V from
+ss_0 being the largest point.
+
 5. Limits of the model
 ======================
 
