@@ -31,8 +31,12 @@ coverage and is marked open.
      - high
      - ``gate_boost`` pulls the pass gate down while VOUT falls, sized with a
        time-domain model at every corner.
-     - Open, step 3: undershoot row and the model against load_step at tt_27
-       and ss_0.
+     - Covered in part: the load_step bench runs the undershoot row and its
+       twin undershoot_corners on the schematic. In ``signoff run signoff/ldo.toml`` on the commit that added the transient benches
+       the worst corner is 75.6 mV (ss_85, 1.08 V), and one sample of 80 at
+       tt_27 misses with 93.3 mV (1.08 V, sample 11), which stands in
+       ``signoff/pending``. Open, step 3: the tool's model against load_step
+       at tt_27 and ss_0.
    * - R2
      - With the SRAM idle the pass device carries about 2 uA, the second pole
        falls below the unity-gain frequency and the margin is near 0 degrees.
@@ -47,7 +51,10 @@ coverage and is marked open.
        with the SRAM rail model on VOUT and no external load. The least of
        them is 50.8 degrees (retention with the array, ff_85, 1.32 V) in
        ``signoff run signoff/ldo.toml`` on the commit that added those
-       benches. Open, step 3: settle with the SRAM rail model.
+       benches. The enable bench runs settle and settle_corners with the
+       rail's wake model on VOUT and no external load, 1.24 us at worst over
+       the samples and 1.60 us at worst over the corners (ss_0, 1.08 V) in
+       ``signoff run signoff/ldo.toml`` on the commit that added the transient benches.
    * - R3
      - Iq reaches 42 uA to 58 uA at ff_85, 1.32 V and 1 mA once the sense
        branch and corner scaling are counted.
@@ -95,9 +102,12 @@ coverage and is marked open.
        corner from the schematic-level 16x16 array (SRAM rail model,
        section 3), and CI time, section 1, gives the cost of the rail model
        (4.3 CPU-minutes) and of one 3 us transient of the whole array
-       (70.7 s of ngspice CPU time). Open, step 3: the enable bench is not
-       built, so the comparison of the rail model with the full array on it
-       is not made yet.
+       (70.7 s of ngspice CPU time). ``tests/test_ldo_transient.py`` runs
+       the enable bench at tt_27 and 1.08 V once with the rail's wake model
+       and once with the whole transistor-level array, word lines at VSS and
+       bit lines at VOUT, and holds the two settle times within 10%. They
+       settle in 1.0737 us and 1.0730 us. The array run costs about
+       50 CPU-seconds of ``make test``.
    * - R8
      - The input pair's source sits at 0.35 V to 0.45 V, past a VSB grid that
        ends at 0.3 V.
@@ -134,14 +144,26 @@ coverage and is marked open.
      - high
      - The boost acts only while the divider tap is below VREF, and load_step
        applies the release edge.
-     - Open, step 3: undershoot row and the project's release row.
+     - Covered on the schematic: load_step applies the 1 mA to 10 uA release
+       in 100 ns and prints release_recover_us, the time until VOUT is back
+       within 2% of its set point and stays there for 1 us. The project rows
+       release_recover and release_recover_corners hold it at 2 us. In
+       ``signoff run signoff/ldo.toml`` on the commit that added the transient benches the worst figures are 1.08 us over the samples
+       (tt_27, 1.32 V, sample 22) and 0.39 us over the corners (ss_85,
+       1.32 V).
    * - R12
      - A rest transconductance of the pull-down adds a capacitance beside Cc
        and masks cc_half.
      - medium
      - G tau stays below 0.1 Cc, the detector bias is budgeted, and an stb case
        runs with the boost output opened.
-     - Open, step 3 and step 6: the cc_half fault and the stb case.
+     - Covered in part: ``tests/test_ldo_transient.py`` runs the stb bench
+       at no load and 1.08 V at every corner on the netlist and on a copy
+       whose MSA drain is cut from the pass gate, and holds the unity-gain
+       frequency and the fitted low pole within 10% of each other. The
+       phase margin moves by at most 0.26 degrees (60.68 degrees with the
+       boost and 60.42 degrees opened at ff_85), and the low pole by at most 0.6%.
+       Open, step 6: the cc_half fault.
    * - R13
      - A start-up deadline of 1 us passes a bias that makes the settle row
        fail at ss_0.
@@ -190,7 +212,12 @@ coverage and is marked open.
      - A static boost threshold switches on at DC in some samples.
      - high
      - A trigger through a coupling capacitor, armed by the tap below VREF.
-     - Open, step 3: gate_boost is not built.
+     - Covered in part: ``gate_boost`` is in the ldo schematic. The
+       dc_boost bench prints the drain current of MSA at the operating point,
+       held below 10 nA by the project rows boost_dc (ss_0, 1 mA, 40 samples)
+       and boost_dc_corners. In ``signoff run signoff/ldo.toml`` on the commit that added the transient benches one sample of 80 misses
+       with 20.2 nA (ss_0, 1.32 V, sample 22), and the corners give 8.35 nA
+       at worst (ff_85, 1.32 V). Both stand in ``signoff/pending``.
    * - R18
      - The tail is squeezed in retention at ss_0.
      - low
