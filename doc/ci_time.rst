@@ -98,3 +98,63 @@ estimate.
    * - every bench and fault
      - 74
      - none built yet
+
+3. Transient benches
+====================
+
+The table below gives the parts of one run of ``bash .ci/run`` with the
+load_step, enable, mode_change and dc_boost benches, on a fresh clone of the
+commit that listed their rows in ``signoff/pending``, with an empty HOME, held
+to 4 cores with ``taskset``, where ``nproc`` and so the job count give 4.
+The 2-core column is an estimate from the 4-core run, in which the parallel
+parts take twice their CPU time over 4 cores and pytest, which runs on one
+core, is unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 38
+
+   * - Part
+     - 4 cores (s)
+     - 2 cores, estimate (s)
+     - Contents
+   * - set-up
+     - 1
+     - 1
+     - ``make setup``
+   * - tables
+     - 36
+     - 60
+     - 70 ngspice sweeps
+   * - sram-rail
+     - 75
+     - 140
+     - ten array runs and one cell point, and both bench models
+   * - sizes
+     - 33
+     - 35
+     - loop solution and operating points
+   * - schematics, layouts, benches
+     - 4
+     - 4
+     - xschem and klayout.db writers
+   * - tests
+     - 92
+     - 92
+     - ``make test``: 556 pytest cases, of which the enable bench with the
+       full array takes about 50 s
+   * - signoff
+     - 334
+     - 670
+     - drc, lvs and pex of seven cells and 1181 bench runs
+   * - total
+     - 575
+     - about 1000
+     -
+
+The bench runs of that ``signoff run`` took about 22 CPU-minutes, counted
+from the time stamps of each run folder, with 4 runs at a time. The
+transient benches make up 8.5 CPU-minutes of them: load_step 5.0 (90 runs),
+enable 3.0 (90 runs) and mode_change 0.5 (10 runs), post scripts included.
+Every transient step is at most 2 ns. A CI run on 2 cores is therefore
+expected to take about 17 minutes, well within the 60-minute limit.
