@@ -1,5 +1,5 @@
 # ===========================================================================
-#  test_ldo_transient.py  Rail model against the array, boost opened
+#  test_ldo_transient.py  Wake model against the array, boost opened
 # ===========================================================================
 
 import re
@@ -20,7 +20,7 @@ VDD = 1.08
 TRAN_STEPS = 40000
 AC_STEPS = 1000
 
-# The rail model is held to the full array within this share of settle_us
+# The rail's wake model is held to the full array within this share of settle_us
 SETTLE_TOLERANCE = 0.10
 MODEL_PENDING = "brief:model:sram_rail_settle"
 
@@ -66,17 +66,17 @@ def bench_text(name):
 # The array transient costs about 70 CPU-seconds.
 
 def array_deck(text):
-    """The enable deck with the 16x16 array on VOUT in place of the rail
-    model, its word lines at VSS and its bit lines at VOUT."""
+    """The enable deck with the 16x16 array on VOUT in place of the rail's
+    wake model, its word lines at VSS and its bit lines at VOUT."""
     model = f".include {bench.WAKE_MODEL}"
     if model not in text or "XRAIL vout 0 sram_rail" not in text:
-        raise AssertionError("enable deck holds no rail model to replace")
+        raise AssertionError("enable deck holds no wake model to replace")
     nets = ["vout" if net == "vddc" else net for net in sram.idle_nets()]
     return (text.replace(model, f".include {ARRAY}")
                 .replace("XRAIL vout 0 sram_rail", f"XARR {' '.join(nets)} {bitcell.ARRAY}"))
 
 
-def test_rail_model_settles_with_the_full_array(tmp_path):
+def test_wake_model_settles_with_the_full_array(tmp_path):
     if not ARRAY.is_file():
         pytest.fail(f"{ARRAY.relative_to(ROOT)} is missing: run make sram-array first")
     text = bench_text("enable")
@@ -84,10 +84,10 @@ def test_rail_model_settles_with_the_full_array(tmp_path):
     for name, body in (("model", text), ("array", array_deck(text))):
         spice.simulate(deck(body, "tt_27"), tmp_path / name, TRAN_STEPS)
         settle[name] = bench.enable_figures(*bench.read_wave(tmp_path / name / bench.WAVE_FILE))["settle_us"]
-    print(f"settle_us at tt_27, {VDD} V: rail model {settle['model']:.4f}, full array {settle['array']:.4f}")
+    print(f"settle_us at tt_27, {VDD} V: wake model {settle['model']:.4f}, full array {settle['array']:.4f}")
     if abs(settle["model"] / settle["array"] - 1) > SETTLE_TOLERANCE:
         rows = [line for line in PENDING.read_text().splitlines() if line.startswith(MODEL_PENDING + " ")]
-        assert rows, (f"rail model settles in {settle['model']:.3f} us and the array in {settle['array']:.3f} us, "
+        assert rows, (f"wake model settles in {settle['model']:.3f} us and the array in {settle['array']:.3f} us, "
                       f"more than {SETTLE_TOLERANCE:.0%} apart, and {MODEL_PENDING} is not pending")
 
 
