@@ -31,12 +31,15 @@ coverage and is marked open.
      - high
      - ``gate_boost`` pulls the pass gate down while VOUT falls, sized with a
        time-domain model at every corner.
-     - Covered in part: the load_step bench runs the undershoot row and its
-       twin undershoot_corners on the schematic. In ``signoff run signoff/ldo.toml`` on the commit that added the transient benches
-       the worst corner is 75.6 mV (ss_85, 1.08 V), and one sample of 80 at
-       tt_27 misses with 93.3 mV (1.08 V, sample 11), which stands in
-       ``signoff/pending``. Open, step 3: the tool's model against load_step
-       at tt_27 and ss_0.
+     - Covered on the schematic: the load_step bench runs the undershoot row
+       and its twin undershoot_corners. In ``signoff run signoff/ldo.toml`` on the commit that merged the transient testbenches with the 2 um boost detector
+       the worst corner is 74.0 mV (ss_85, 1.08 V) and the worst sample
+       87.1 mV (tt_27, 1.08 V, sample 11). ``make transient`` runs the
+       tool's time-domain model at every corner with the boost's threshold,
+       response and peak moved 25% each way (83.0 mV at worst, ss_85,
+       1.08 V, threshold +25%), and ``tests/test_transient.py`` holds its
+       undershoot within 30% and its overshoot within 25% of a netlist
+       transient at tt_27 and ss_0.
    * - R2
      - With the SRAM idle the pass device carries about 2 uA, the second pole
        falls below the unity-gain frequency and the margin is near 0 degrees.
@@ -49,12 +52,12 @@ coverage and is marked open.
        external load, and the stb_array and stb_retention_array benches run
        the project rows phase_margin_array and phase_margin_retention_array
        with the SRAM rail model on VOUT and no external load. The least of
-       them is 50.8 degrees (retention with the array, ff_85, 1.32 V) in
-       ``signoff run signoff/ldo.toml`` on the commit that added those
-       benches. The enable bench runs settle and settle_corners with the
-       rail's wake model on VOUT and no external load, 1.24 us at worst over
-       the samples and 1.60 us at worst over the corners (ss_0, 1.08 V) in
-       ``signoff run signoff/ldo.toml`` on the commit that added the transient benches.
+       them is 54.0 degrees (retention with the array, ff_85, 1.32 V), and
+       the enable bench runs settle and settle_corners with the rail's wake
+       model on VOUT and no external load, 1.24 us at worst over the samples
+       and 1.60 us at worst over the corners (ss_0, 1.08 V), in ``signoff
+       run signoff/ldo.toml`` on the commit that merged the transient
+       testbenches with the 2 um boost detector.
    * - R3
      - Iq reaches 42 uA to 58 uA at ff_85, 1.32 V and 1 mA once the sense
        branch and corner scaling are counted.
@@ -64,8 +67,8 @@ coverage and is marked open.
      - Covered in part: the tool prints the budget per corner and supply
        end, and ``tests/test_regulator.py`` holds the estimate at ff_85,
        1.32 V and 1 mA against an operating point of the netlist within 5%
-       (31.9 uA estimated, 32.2 uA simulated). The dc bench measures the iq
-       row on the schematic.
+       (36.0 uA estimated, 37.6 uA simulated, with gate_boost). The dc bench
+       measures the iq row on the schematic.
    * - R4
      - Halving Cc costs only 11 to 12 degrees at light load, so cc_half may
        not fail.
@@ -148,9 +151,10 @@ coverage and is marked open.
        in 100 ns and prints release_recover_us, the time until VOUT is back
        within 2% of its set point and stays there for 1 us. The project rows
        release_recover and release_recover_corners hold it at 2 us. In
-       ``signoff run signoff/ldo.toml`` on the commit that added the transient benches the worst figures are 1.08 us over the samples
-       (tt_27, 1.32 V, sample 22) and 0.39 us over the corners (ss_85,
-       1.32 V).
+       ``signoff run signoff/ldo.toml`` on the commit that merged the transient testbenches with the 2 um boost detector the worst figures are 0.63 us over the samples (tt_27,
+       1.32 V, sample 5) and 0.39 us over the corners (ss_85, 1.08 V). The
+       tool's model runs the release at every corner with the arm
+       comparator's lag.
    * - R12
      - A rest transconductance of the pull-down adds a capacitance beside Cc
        and masks cc_half.
@@ -170,7 +174,12 @@ coverage and is marked open.
      - medium
      - The deadline after EN is 0.5 us, and no_startup has a second entry for
        startup_ramp.
-     - Open, step 6: startup rows and both no_startup entries.
+     - Covered in part: ``make transient`` prints the settle terms per
+       corner (the bias start-up from a transient of the generated cgm_bias,
+       the pre-slew, the slew and the linear settling; 1.38 us at worst,
+       ss_0, 1.08 V), beside the enable bench's settle_corners (1.60 us at
+       worst, ss_0, 1.08 V). Open, step 6: startup rows and both no_startup
+       entries.
    * - R14
      - A telescopic amplifier cannot open the pass-gate window at ss_0 with
        1 mA and at ff_85 with no external load.
@@ -215,9 +224,12 @@ coverage and is marked open.
      - Covered in part: ``gate_boost`` is in the ldo schematic. The
        dc_boost bench prints the drain current of MSA at the operating point,
        held below 10 nA by the project rows boost_dc (ss_0, 1 mA, 40 samples)
-       and boost_dc_corners. In ``signoff run signoff/ldo.toml`` on the commit that added the transient benches one sample of 80 misses
-       with 20.2 nA (ss_0, 1.32 V, sample 22), and the corners give 8.35 nA
-       at worst (ff_85, 1.32 V). Both stand in ``signoff/pending``.
+       and boost_dc_corners. In ``signoff run signoff/ldo.toml`` on the commit that merged the transient testbenches with the 2 um boost detector the worst sample gives 1.07 nA
+       (ss_0, 1.32 V, sample 5) and the worst corner 7.10 nA (ff_85,
+       1.32 V). The detector diode and mirror are 2 um by 0.5 um, because
+       with 1 um by 0.3 um devices one sample of 40 at tt_27 left the
+       mirror above the sink at DC (20.2 nA in the dc_boost bench, and 25.7 dB
+       of PSRR at 10 kHz).
    * - R18
      - The tail is squeezed in retention at ss_0.
      - low
@@ -266,9 +278,10 @@ The four stb cases of S2 run as the project rows below, on the schematic of
 samples at tt_27. The array cases load VOUT with the SRAM rail model alone,
 whose rail capacitance is 0.681 pF at the largest (ff_0). The
 schematic-level array gives about 0.67 pF at every corner, against the 2 pF
-that the plan assumed, so the array lowers the worst margin by only 1.3 to
-1.4 degrees. The figures come from ``signoff run signoff/ldo.toml`` on the
-commit that added the array benches. Every worst figure at every corner lies
+that the plan assumed, so the array lowers the worst margin by only 1.3
+degrees. The figures come from ``signoff run signoff/ldo.toml`` on the
+commit that merged the transient testbenches with the 2 um boost detector,
+with Cc at 11 units and Cdet beside CL. Every worst figure at every corner lies
 at ff_85 and 1.32 V, and every worst sample at 1.32 V.
 
 .. list-table::
@@ -285,28 +298,28 @@ at ff_85 and 1.32 V, and every worst sample at 1.32 V.
      - phase_margin_corners
      - 0.6
      - 0, 10 uA, 1 mA
-     - 56.7
-     - 60.1
+     - 59.9
+     - 62.5
    * - stb_retention
      - phase_margin_retention_corners
      - 0.45
      - none
-     - 52.1
-     - 54.7
+     - 55.3
+     - 57.4
    * - stb_array
      - phase_margin_array_corners
      - 0.6
      - array
-     - 55.3
-     - 58.7
+     - 58.6
+     - 61.2
    * - stb_retention_array
      - phase_margin_retention_array_corners
      - 0.45
      - array
-     - 50.8
-     - 53.4
+     - 54.0
+     - 56.1
 
 The sizing tool chose Cc over all four cases at every corner and supply end
-as 10 units of 0.152 pF (1.52 pF), with 50.4 degrees predicted at its worst
+as 11 units of 0.152 pF (1.67 pF), with 50.4 degrees predicted at its worst
 case (ss_85, 1.32 V, retention with the array). At ff_85 and 1.32 V it
 predicts 57.6 and 51.1 degrees for the two array cases.
