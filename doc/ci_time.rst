@@ -113,7 +113,7 @@ sets the parts built so far beside their estimate.
      - about 9 CPU-min
    * - gm/ID tables, pytest, prediction study
      - 10
-     - about 6 CPU-min for tables, sizes and pytest, with no prediction
+     - about 5 CPU-min for tables, sizes and pytest, with no prediction
        study yet
    * - startup, readback, faults, layouts of ldo
      - 62
