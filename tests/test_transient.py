@@ -141,3 +141,14 @@ def test_model_step_against_the_netlist(modelled, tmp_path, corner):
                      if row["corner"] == corner and row["vdd"] == vdd and row["variation"] == "nominal")
     assert simulated["undershoot"] == pytest.approx(predicted["undershoot_mv"], rel=0.3)
     assert simulated["overshoot"] == pytest.approx(predicted["overshoot_mv"], rel=0.25)
+
+
+@pytest.mark.parametrize("corner", ["tt_27", "ss_0"])
+def test_model_settle_against_the_enable_bench(modelled, tmp_path, corner):
+    from benches import ldo_benches as bench
+    from test_ldo_transient import bench_text, deck
+    vdd = 1.08
+    spice.simulate(deck(bench_text("enable"), corner, vdd=vdd), tmp_path / "enable", 40000)
+    simulated = bench.enable_figures(*bench.read_wave(tmp_path / "enable" / bench.WAVE_FILE))["settle_us"]
+    predicted = next(row for row in modelled["settle"] if row["corner"] == corner and row["vdd"] == vdd)
+    assert simulated == pytest.approx(predicted["settle_us"], rel=0.25)
