@@ -165,8 +165,10 @@ coverage and is marked open.
        at no load and 1.08 V at every corner on the netlist and on a copy
        whose MSA drain is cut from the pass gate, and holds the unity-gain
        frequency and the fitted low pole within 10% of each other. The
-       phase margin moves by at most 0.26 degrees (60.68 degrees with the
-       boost and 60.42 degrees opened at ff_85), and the low pole by at most 0.6%.
+       phase margin moves by at most 0.21 degrees (60.55 degrees with the
+       boost and 60.34 degrees opened at ff_85), and the low pole by at most
+       0.5%, in a run of that test on the commit that took the 2 um boost
+       detector's figures into ``signoff/pending``.
        Open, step 6: the cc_half fault.
    * - R13
      - A start-up deadline of 1 us passes a bias that makes the settle row
