@@ -167,8 +167,8 @@ coverage and is marked open.
        frequency and the fitted low pole within 10% of each other. The
        phase margin moves by at most 0.21 degrees (60.55 degrees with the
        boost and 60.34 degrees opened at ff_85), and the low pole by at most
-       0.5%, in a run of that test on the commit that took the 2 um boost
-       detector's figures into ``signoff/pending``.
+       0.5%, in a run of that test on the commit that added the transient
+       model's settle test.
        Open, step 6: the cc_half fault.
    * - R13
      - A start-up deadline of 1 us passes a bias that makes the settle row
