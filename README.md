@@ -1,6 +1,6 @@
 # nahwake-sizer
 
-nahwake-sizer is a sizing tool for the supply side of a duty-cycled sensor node on IHP SG13G2. It turns the equations of *Biasing, References and Regulators, part 1* into device sizes from gm/ID tables of the project's own ngspice sweeps, writes xschem schematics and klayout.db layouts, and hands the result to `signoff`. Its proof block is `ldo`, a capless PMOS-pass regulator with its own constant-gm bias, which wakes the rail of a small 8T SRAM. The constant-gm bias `cgm_bias` is drawn and signed off; the regulator (`error_amp`, `pass_device`, `divider`, `ccomp`, `cload` and `ldo`) is sized and drawn as hierarchical schematics, with no layout yet.
+nahwake-sizer is a sizing tool for the supply side of a duty-cycled sensor node on IHP SG13G2. It turns the equations of *Biasing, References and Regulators, part 1* into device sizes from gm/ID tables of the project's own ngspice sweeps, writes xschem schematics and klayout.db layouts, and hands the result to `signoff`. Its proof block is `ldo`, a capless PMOS-pass regulator with its own constant-gm bias, which wakes the rail of a small 8T SRAM. The constant-gm bias `cgm_bias` is drawn and signed off; the regulator (`error_amp`, `pass_device`, `divider`, `ccomp`, `cload`, `gate_boost` and `ldo`) is sized and drawn as hierarchical schematics and measured on them, with no layout yet.
 
 ## 1. Commands
 
@@ -11,7 +11,7 @@ Two commands do all set-up on a fresh machine, from the root of a clone.
 | `make` | installs the Python packages, builds the gm/ID tables, sizes the cells, writes schematics, layouts and testbench netlists, and runs `signoff run signoff/ldo.toml` |
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 
-The build steps can also be run one at a time, in the order `make tables`, `make sizes`, `make schematics`, `make layouts` and `make benches`. `make benches` writes the bias testbench from the sizes of `cgm_bias` and the regulator's dc, dc_boost, stb, stb_retention, stb_array, stb_retention_array, psrr, load_step, enable and mode_change testbenches from the ports of `ldo`, and netlists the committed ones into `build/benches`. `make sram-array` netlists the 16x16 array of `bitcell8t` into `build/sram/xschem`, and `make sram-rail` writes the SRAM rail model of every corner into `build/sram` (about 2 minutes on 3 cores), with the standby bench model that the stb_array, stb_retention_array and mode_change decks read at every corner and the wake bench model that the enable deck reads. Neither is part of `make`.
+The build steps can also be run one at a time, in the order `make tables`, `make sram-rail`, `make sizes`, `make schematics`, `make transient`, `make layouts` and `make benches`. `make sizes` needs the SRAM rail report, because the idle array joins the loop cases, and `make transient` runs the tool's time-domain model of the load step, the release and the wake at every corner into `build/sizes/ldo_transient.txt`. `make benches` writes the bias testbench from the sizes of `cgm_bias` and the regulator's dc, dc_boost, stb, stb_retention, stb_array, stb_retention_array, psrr, load_step, enable and mode_change testbenches from the ports of `ldo`, and netlists the committed ones into `build/benches`. `make sram-array` netlists the 16x16 array of `bitcell8t` into `build/sram/xschem`, and `make sram-rail` writes the SRAM rail model of every corner into `build/sram` (about 2 minutes on 3 cores), with the standby bench model that the stb_array, stb_retention_array and mode_change decks read at every corner and the wake bench model that the enable deck reads. `make sram-array` and `make sram-rail` run as parts of `make`; `make sram-cost` and `make tables-accuracy` do not.
 
 CI runs `bash .ci/run`, which builds the same parts one by one, runs `make test` and `signoff run signoff/ldo.toml`, and prints `signoff/pending`.
 
