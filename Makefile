@@ -16,7 +16,7 @@ SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
 NETLISTS        = $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice)
 
-.PHONY: all setup tables tables-accuracy sizes schematics layouts benches sram-cell sram-array sram-rail sram-cost signoff test xschem clean
+.PHONY: all setup tables tables-accuracy sizes schematics transient layouts benches sram-cell sram-array sram-rail sram-cost signoff test xschem clean
 
 all: signoff
 
