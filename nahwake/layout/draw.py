@@ -11,7 +11,9 @@ import klayout.db as db
 from nahwake.layout.layers import (CONT, DBU, GRID, METAL1, METAL1_PIN,
                                    METAL1_TEXT, METAL2, METAL2_PIN,
                                    METAL2_TEXT, METAL3, METAL3_PIN,
-                                   METAL3_TEXT, VIA1, VIA2, layer, um)
+                                   METAL3_TEXT, METAL5, METAL5_PIN,
+                                   METAL5_TEXT, TOPMETAL1, TOPMETAL1_PIN,
+                                   TOPMETAL1_TEXT, VIA1, VIA2, layer, um)
 
 # ---------------------------------------------------------------------------
 #  Rules (um)
@@ -29,6 +31,8 @@ METALS = {
     1: (METAL1, METAL1_PIN, METAL1_TEXT),
     2: (METAL2, METAL2_PIN, METAL2_TEXT),
     3: (METAL3, METAL3_PIN, METAL3_TEXT),
+    5: (METAL5, METAL5_PIN, METAL5_TEXT),
+    6: (TOPMETAL1, TOPMETAL1_PIN, TOPMETAL1_TEXT),
 }
 
 
@@ -128,8 +132,8 @@ def via(cell, level, x, y):
 #  Labels
 # ---------------------------------------------------------------------------
 def port(cell, level, box, name):
-    """A port on Metal(level): pin shape over the metal and a text label at
-    its centre on the pin and text layers."""
+    """A port on Metal(level), TopMetal1 being level 6: pin shape over the
+    metal and a text label at its centre on the pin and text layers."""
     drawing, pin, text = METALS[level]
     layout = cell.layout()
     cell.shapes(layer(layout, pin)).insert(box)
