@@ -4,21 +4,12 @@
 
 import klayout.db as db
 import pytest
+from test_rppd import new_layout, region
 
 from nahwake.layout import cmim as primitive
 from nahwake.layout.layers import METAL5, MIM, TOPMETAL1, TOPVIA1, layer, um
 
 SIZES = [(1.14, 1.145), (25.0, 25.0), (75.0, 75.0), (10.0, 5.0)]
-
-
-def new_layout():
-    layout = db.Layout()
-    layout.dbu = 0.001
-    return layout
-
-
-def region(layout, cell, pair):
-    return db.Region(cell.begin_shapes_rec(layer(layout, pair))).merged()
 
 
 # ---------------------------------------------------------------------------

@@ -10,6 +10,7 @@ from pathlib import Path
 
 import numpy
 import pytest
+from test_ldo_transient import deck
 
 from benches import ldo_benches as bench
 from nahwake import kit, spice
@@ -29,20 +30,7 @@ STEPS = 1000
 
 def schematic_deck(text, vdd=VDD, iload=ILOAD):
     """A bench deck at tt_27 on the regulator's schematic netlist, its own cell copies dropped."""
-    lines = text.splitlines()
-    body, inside = [], False
-    for line in lines[1:]:
-        word = line.strip().lower()
-        if word.startswith(".subckt "):
-            inside = True
-        if not inside:
-            body.append(line)
-        if inside and word.startswith(".ends"):
-            inside = False
-    if inside or not any(line.startswith("X1 ") for line in body):
-        raise AssertionError("bench deck has an open subcircuit or no ldo instance")
-    return "\n".join([lines[0], *kit.model_lines("tt_27"), ".temp 27", f".param vdd={vdd} iload={iload}",
-                      f".include {NETLIST}", *body]) + "\n"
+    return deck(text, "tt_27", vdd=vdd, iload=iload)
 
 
 def fit_command(folder):
