@@ -45,10 +45,15 @@ TIE_SPACE = 1000
 TIE_SIZE = 0.6
 
 
-def _mos(name, kind, w, l, ng):
+def _sample(name):
+    """A layout in the kit's database unit with the sample's top cell."""
     layout = db.Layout()
     layout.dbu = DBU
-    top = layout.create_cell(name)
+    return layout, layout.create_cell(name)
+
+
+def _mos(name, kind, w, l, ng):
+    layout, top = _sample(name)
     device, pins = (nmos if kind == "nmos" else pmos)(layout, w, l, ng)
     top.insert(db.CellInstArray(device.cell_index(), db.Trans()))
     box = device.bbox()
@@ -67,9 +72,7 @@ def _mos(name, kind, w, l, ng):
 
 
 def _rppd(name, w, l):
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(name)
+    layout, top = _sample(name)
     cell, one, two = rppd(layout, w, l)
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
     tie, tie_pins = ptap(layout, TIE_SIZE, TIE_SIZE)
@@ -83,9 +86,7 @@ def _rppd(name, w, l):
 
 
 def _cmim(name, w, l):
-    layout = db.Layout()
-    layout.dbu = DBU
-    top = layout.create_cell(name)
+    layout, top = _sample(name)
     cell, plus, minus = cmim(layout, w, l)
     top.insert(db.CellInstArray(cell.cell_index(), db.Trans()))
     port(top, 6, plus, "PLUS")
