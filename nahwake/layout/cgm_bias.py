@@ -38,7 +38,7 @@ TIE_GAP       = 0.6     # tie strip to the devices or bands beside it
 RAIL_WIDTH    = 0.4     # Metal1 VSS rail right of the resistors
 BLOCK_GAP     = 0.6     # spines, resistors and rail apart
 M2_SPACE      = 0.21    # M2.b
-M2_LENGTH_MIN = 0.5     # one pad wide, for the 0.144 um2 of M2.d
+M2_LENGTH_MIN = 0.5     # one pad wide, for the 0.144 um2 of M2.d and M3.d
 VIA_SPACE     = 0.22    # V2.b
 
 SUPPLIES      = ("VDD", "VSS")
@@ -538,7 +538,9 @@ def cgm_bias(ports, devices, name="cgm_bias"):
             if net in spine_x:
                 xs.append(spine_x[net])
                 via(top, 2, spine_x[net], track)
-            box = rect(top, METAL3, min(xs) - HALF_PAD, track - HALF_PAD, max(xs) + HALF_PAD, track + HALF_PAD)
+            left, right = min(xs) - HALF_PAD, max(xs) + HALF_PAD
+            right += max(0, ceil_grid(um(M2_LENGTH_MIN) - (right - left)))
+            box = rect(top, METAL3, left, track - HALF_PAD, right, track + HALF_PAD)
             wires.setdefault(net, (3, box))
 
     # Spines
