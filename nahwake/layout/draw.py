@@ -5,6 +5,7 @@
 # the 5 nm manufacturing grid, so an off-grid shape fails where it is made.
 
 import math
+from typing import NamedTuple
 
 import klayout.db as db
 
@@ -26,6 +27,13 @@ VIA_SIZE        = 0.19    # V1.a, Vn.a
 VIA_PAD         = 0.29    # via plus the 0.05 um endcap on every side
 
 STEP = um(GRID)
+
+
+class Drawn(NamedTuple):
+    """A drawn cell and, for each port, the (level, box) places where the
+    level above may connect; level 6 is TopMetal1."""
+    cell: db.Cell
+    pins: dict
 
 METALS = {
     1: (METAL1, METAL1_PIN, METAL1_TEXT),
