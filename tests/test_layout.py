@@ -10,6 +10,7 @@ import klayout.db as db
 import pytest
 
 from nahwake.layout import cgm_bias as bias
+from nahwake.layout import rows
 from nahwake.layout.layers import (ACTIV, CONT, GATPOLY, METAL1, METAL1_PIN,
                                    METAL2_PIN, METAL3_PIN, NWELL, PSD, layer)
 from nahwake.layout.nmos import nmos
@@ -190,8 +191,8 @@ def test_cgm_bias_draws_every_device_and_port(tmp_path):
 
 def test_cgm_bias_rows_are_common_centroid():
     ports, devices = bias.load_sizes(SIZES)
-    nmos_row = [device.name for device, gap in bias.row_order([d for d in devices if d.kind == "nmos"])]
-    pmos_row = [device.name for device, gap in bias.row_order([d for d in devices if d.kind == "pmos"])]
+    nmos_row = [device.name for device, gap in rows.row_order([d for d in devices if d.kind == "nmos"])]
+    pmos_row = [device.name for device, gap in rows.row_order([d for d in devices if d.kind == "pmos"])]
     assert nmos_row[:7] == ["MD1", "M15A", "M15B", "M13", "M15C", "M15D", "MD2"]
     assert pmos_row[:6] == ["MD3", "M11A", "M12A", "M12B", "M11B", "MD4"]
 
@@ -199,8 +200,8 @@ def test_cgm_bias_rows_are_common_centroid():
 def test_centroid_order_is_independent_of_listing_order():
     ports, devices = bias.load_sizes(SIZES)
     core = [device for device in devices if device.role == "core"]
-    forward = [device.name for device in bias.centroid_order(core)]
-    backward = [device.name for device in bias.centroid_order(core[::-1])]
+    forward = [device.name for device in rows.centroid_order(core)]
+    backward = [device.name for device in rows.centroid_order(core[::-1])]
     assert [name[:3] for name in forward] == [name[:3] for name in backward]
     assert [name[:3] for name in forward] == ["M15", "M15", "M13", "M15", "M15"]
 
@@ -209,7 +210,7 @@ def test_chain_starts_off_supply_in_both_listing_orders():
     ports, devices = bias.load_sizes(SIZES)
     series = [device for device in devices if device.role == "rb"]
     for listing in (series, series[::-1]):
-        chain = bias.resistor_chain(listing)
+        chain = rows.resistor_chain(listing)
         assert len(chain) == len(series)
         first, pin = chain[0]
         assert first.pins[pin] == "nrb"
@@ -219,25 +220,25 @@ def test_chain_with_a_gap_or_branch_fails():
     ports, devices = bias.load_sizes(SIZES)
     series = [device for device in devices if device.role == "rb"]
     with pytest.raises(ValueError):
-        bias.resistor_chain(series[:2] + series[3:])
+        rows.resistor_chain(series[:2] + series[3:])
     branched = copy.deepcopy(series)
     branched[3].pins["1"] = "rb1"
     with pytest.raises(ValueError):
-        bias.resistor_chain(branched)
+        rows.resistor_chain(branched)
 
 
 def test_track_order_puts_the_upper_stub_above():
-    stubs = [bias.Stub("A", 1000, 0, below=True), bias.Stub("B", 1200, 5000, below=False)]
-    assert bias.track_order(stubs) == ["A", "B"]
-    assert bias.track_order(stubs[::-1]) == ["A", "B"]
-    apart = [bias.Stub("A", 1000, 0, below=True), bias.Stub("B", 1500, 5000, below=False)]
-    assert set(bias.track_order(apart)) == {"A", "B"}
+    stubs = [rows.Stub("A", 1000, 0, below=True), rows.Stub("B", 1200, 5000, below=False)]
+    assert rows.track_order(stubs) == ["A", "B"]
+    assert rows.track_order(stubs[::-1]) == ["A", "B"]
+    apart = [rows.Stub("A", 1000, 0, below=True), rows.Stub("B", 1500, 5000, below=False)]
+    assert set(rows.track_order(apart)) == {"A", "B"}
 
 
 def test_track_order_cycle_gives_none():
-    stubs = [bias.Stub("A", 1000, 0, below=True), bias.Stub("B", 1000, 5000, below=False),
-             bias.Stub("B", 3000, 0, below=True), bias.Stub("A", 3000, 5000, below=False)]
-    assert bias.track_order(stubs) is None
+    stubs = [rows.Stub("A", 1000, 0, below=True), rows.Stub("B", 1000, 5000, below=False),
+             rows.Stub("B", 3000, 0, below=True), rows.Stub("A", 3000, 5000, below=False)]
+    assert rows.track_order(stubs) is None
 
 
 def test_cgm_bias_command_line(tmp_path, capsys):
