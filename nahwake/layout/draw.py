@@ -12,9 +12,11 @@ import klayout.db as db
 from nahwake.layout.layers import (CONT, DBU, GRID, METAL1, METAL1_PIN,
                                    METAL1_TEXT, METAL2, METAL2_PIN,
                                    METAL2_TEXT, METAL3, METAL3_PIN,
-                                   METAL3_TEXT, METAL5, METAL5_PIN,
+                                   METAL3_TEXT, METAL4, METAL4_PIN,
+                                   METAL4_TEXT, METAL5, METAL5_PIN,
                                    METAL5_TEXT, TOPMETAL1, TOPMETAL1_PIN,
-                                   TOPMETAL1_TEXT, VIA1, VIA2, layer, um)
+                                   TOPMETAL1_TEXT, VIA1, VIA2, VIA3, VIA4,
+                                   layer, um)
 
 # ---------------------------------------------------------------------------
 #  Rules (um)
@@ -25,6 +27,7 @@ CONT_SPACE_WIDE = 0.20    # Cnt.b1, arrays above 4 x 4
 CONT_IN_ACTIV   = 0.07    # Cnt.c
 VIA_SIZE        = 0.19    # V1.a, Vn.a
 VIA_PAD         = 0.29    # via plus the 0.05 um endcap on every side
+STACK_PAD       = 0.39    # lone pad of a via stack, for the 0.144 um2 of Mn.d
 
 STEP = um(GRID)
 
@@ -39,6 +42,7 @@ METALS = {
     1: (METAL1, METAL1_PIN, METAL1_TEXT),
     2: (METAL2, METAL2_PIN, METAL2_TEXT),
     3: (METAL3, METAL3_PIN, METAL3_TEXT),
+    4: (METAL4, METAL4_PIN, METAL4_TEXT),
     5: (METAL5, METAL5_PIN, METAL5_TEXT),
     6: (TOPMETAL1, TOPMETAL1_PIN, TOPMETAL1_TEXT),
 }
@@ -128,12 +132,25 @@ def length_text(value):
 def via(cell, level, x, y):
     """A via from Metal(level) to Metal(level + 1) centred on (x, y), with
     square pads on both metals. Returns the lower pad."""
-    cut = {1: VIA1, 2: VIA2}[level]
+    cut = {1: VIA1, 2: VIA2, 3: VIA3, 4: VIA4}[level]
     half_cut = um(VIA_SIZE) // 2
     half_pad = um(VIA_PAD) // 2
     rect(cell, cut, x - half_cut, y - half_cut, x + half_cut, y + half_cut)
     rect(cell, METALS[level + 1][0], x - half_pad, y - half_pad, x + half_pad, y + half_pad)
     return rect(cell, METALS[level][0], x - half_pad, y - half_pad, x + half_pad, y + half_pad)
+
+
+def stack(cell, low, high, x, y):
+    """Vias from Metal(low) up to Metal(high) centred on (x, y). The metals
+    between get pads large enough to stand alone; the end pads are expected
+    to lie on wider wires."""
+    if not 1 <= low < high <= 5:
+        raise ValueError(f"no via stack from Metal{low} to Metal{high}")
+    half = um(STACK_PAD) // 2
+    for level in range(low, high):
+        via(cell, level, x, y)
+        if level > low:
+            rect(cell, METALS[level][0], x - half, y - half, x + half, y + half)
 
 
 # ---------------------------------------------------------------------------
