@@ -14,7 +14,7 @@ from pathlib import Path
 import numpy
 from scipy.optimize import least_squares
 
-from nahwake import xschem
+from nahwake import spice, xschem
 
 GENERATOR = "python3 -m benches.ldo_benches"
 LOOP_FILE = "stb_loop.txt"
@@ -125,8 +125,13 @@ meas ac psrr_1m_db find psrr at=1e6
 """.format(points=POINTS_PER_DECADE)
 
 # The boost's pull-down current is read on MSA, the device in series with the
-# pass gate, so these benches need the schematic's device names.
-BOOST_CURRENT = "@n.x1.xbst.xmsa.nsg13_lv_nmos[ids]"
+# pass gate. An extracted netlist renumbers its devices, so these two benches
+# run as commands that find MSA by its nets (probe_path) before they run.
+BOOST_DEVICE  = "x1.xbst.xmsa"
+BOOST_CURRENT = f"@n.{BOOST_DEVICE}.nsg13_lv_nmos[ids]"
+BOOST_NETS    = {"d": "gate", "g": "xbst_arm", "s": "xbst_pa"}
+PROBED        = {"dc_boost": ("boost_dc_na",), "load_step": ("boost_peak_ua",)}
+PROBE_STEPS   = 200000
 
 DC_BOOST_CONTROL = """
 .control
@@ -501,7 +506,78 @@ def transient_figures(bench, folder):
     return TRANSIENTS[bench](*read_wave(Path(folder) / WAVE_FILE))
 
 
+# ---------------------------------------------------------------------------
+#  Benches that probe the boost
+# ---------------------------------------------------------------------------
+def _subckt(text, name):
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt" and len(words) > 1:
+            inside = words[1].lower() == name
+            continue
+        if inside and words and words[0].lower() == ".ends":
+            return lines
+        if inside:
+            lines.append(line)
+    raise BenchError(f"the netlist has no subcircuit {name}")
+
+
+def probe_path(netlist_text):
+    """Instance path of the boost's MSA in the netlist that signoff
+    simulates: the schematic's own, or the one NMOS of a flat extraction
+    whose drain, gate and source lie on gate, xbst_arm and xbst_pa."""
+    body = _subckt(netlist_text, "ldo")
+    if any(line.split()[0].lower() == "xbst" for line in body if line.split()):
+        return BOOST_DEVICE
+    found = []
+    for line in body:
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x") or words[5] != "sg13_lv_nmos":
+            continue
+        nets = {key: words[index].split("__")[0].lower() for key, index in (("d", 1), ("g", 2), ("s", 3))}
+        if nets == BOOST_NETS:
+            found.append(words[0].lower())
+    if len(found) != 1:
+        raise BenchError(f"{len(found)} devices of the extracted ldo sit where the boost's MSA does")
+    return f"x1.{found[0]}"
+
+
+def probe_deck(bench_text, header, netlist, path):
+    """The bench's top level with the boost probe moved to path, reading
+    signoff's header and netlist in place of the schematic's cells."""
+    top = []
+    for line in bench_text.splitlines():
+        if line.strip().lower() == "**.ends":
+            break
+        top.append(line)
+    text = "\n".join(top)
+    if BOOST_CURRENT not in text:
+        raise BenchError("the bench does not probe the boost")
+    text = text.replace(BOOST_CURRENT, f"@n.{path}.nsg13_lv_nmos[ids]")
+    return f"* probed bench\n.include {header}\n.include {netlist}\n{text}\n.end\n"
+
+
+def run_probed(bench, deck_path):
+    try:
+        header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    except KeyError as error:
+        raise BenchError(f"{error.args[0]} is not set") from None
+    path = probe_path(Path(netlist).read_text())
+    deck = probe_deck(Path(deck_path).read_text(), header, netlist, path)
+    run_folder = Path(folder) / "probed"
+    result = spice.simulate(deck, run_folder, PROBE_STEPS)
+    figures = spice.parse_measures(result.stdout, list(PROBED[bench]), source=str(run_folder))
+    if bench in TRANSIENTS:
+        figures.update(transient_figures(bench, run_folder))
+    return figures
+
+
 def main(argv):
+    if len(argv) == 3 and argv[0] == "probe" and argv[1] in PROBED:
+        for name, value in run_probed(argv[1], argv[2]).items():
+            print(f"{name} = {value:.6g}")
+        return
     if len(argv) == 3 and argv[0] == "write":
         for path in write(argv[1], argv[2]):
             print(path)
@@ -515,11 +591,12 @@ def main(argv):
             print(f"{name} = {value:.6g}")
         return
     raise SystemExit(f"usage: {GENERATOR} write SIZES.json OUT_DIR\n"
-                     f"       {GENERATOR} fit|{'|'.join(TRANSIENTS)} [RUN_FOLDER]")
+                     f"       {GENERATOR} fit|{'|'.join(TRANSIENTS)} [RUN_FOLDER]\n"
+                     f"       {GENERATOR} probe {'|'.join(PROBED)} DECK")
 
 
 if __name__ == "__main__":
     try:
         main(sys.argv[1:])
-    except (BenchError, OSError, KeyError, json.JSONDecodeError, numpy.linalg.LinAlgError) as error:
+    except (BenchError, spice.SpiceError, OSError, KeyError, json.JSONDecodeError, numpy.linalg.LinAlgError) as error:
         sys.exit(f"ldo bench: {error}")

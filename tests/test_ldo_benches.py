@@ -365,3 +365,39 @@ def test_missing_wave_fails_and_prints_no_figure(tmp_path, name):
     assert done.returncode != 0
     assert "missing" in done.stderr
     assert "=" not in done.stdout
+
+
+# ---------------------------------------------------------------------------
+#  Boost probe
+# ---------------------------------------------------------------------------
+EXTRACTED = Path(__file__).parent / "cases" / "ldo_extracted_boost.spice"
+
+
+def test_probe_path_keeps_the_schematic_name():
+    text = ".subckt ldo VDD VSS EN VREF VOUT VSENSE\nXBST VDD VSS VOUT tap VREF gate pbias gate_boost\n.ends\n"
+    assert bench.probe_path(text) == "x1.xbst.xmsa"
+
+
+def test_probe_path_finds_the_switch_by_its_nets():
+    assert bench.probe_path(EXTRACTED.read_text()) == "x1.x0"
+
+
+def test_probe_path_refuses_a_missing_or_doubled_switch():
+    text = EXTRACTED.read_text()
+    with pytest.raises(bench.BenchError):
+        bench.probe_path(text.replace("X0 gate__label3xt1", "X0 vout"))
+    doubled = text.replace("C0 gate VSS 1f", "X3 gate xbst_arm xbst_pa VSS sg13_lv_nmos w=2u l=0.2u")
+    with pytest.raises(bench.BenchError):
+        bench.probe_path(doubled)
+    with pytest.raises(bench.BenchError):
+        bench.probe_path(text.replace(".subckt ldo", ".subckt other"))
+
+
+def test_probe_deck_moves_the_probe_and_drops_the_cells():
+    text = ("** sch_path: dc_boost.sch\nX1 vdd 0 vdd vref vout vout ldo\n.control\nop\n"
+             f"let boost_dc_na = {bench.BOOST_CURRENT} * 1e9\n.endc\n**.ends\n.subckt ldo A\n.ends\n")
+    deck = bench.probe_deck(text, "head.spice", "cells.spice", "x1.x0")
+    assert "@n.x1.x0.nsg13_lv_nmos[ids]" in deck and ".subckt ldo" not in deck
+    assert deck.splitlines()[1:3] == [".include head.spice", ".include cells.spice"]
+    with pytest.raises(bench.BenchError):
+        bench.probe_deck(text.replace(bench.BOOST_CURRENT, "0"), "h", "n", "x1.x0")
