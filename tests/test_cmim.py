@@ -15,6 +15,12 @@ SIZES = [(1.14, 1.145), (25.0, 25.0), (75.0, 75.0), (10.0, 5.0)]
 # ---------------------------------------------------------------------------
 #  Capacitance
 # ---------------------------------------------------------------------------
+def cmim_ff(area_um2, perimeter_um):
+    """cap_cmim of the kit's model: 1.5 fF/um2 of area and 40 aF/um of
+    perimeter."""
+    return 1.5 * area_um2 + 0.040 * perimeter_um
+
+
 def test_drawn_mim_gives_the_model_capacitance():
     # Hand calculation for w = l = 25 um, the regulator's CL unit:
     #   area       25 um x 25 um        = 625 um2, x 1.5 fF/um2  = 937.5 fF
@@ -25,7 +31,7 @@ def test_drawn_mim_gives_the_model_capacitance():
     area = mim.area() * 1e-6
     perimeter = mim.perimeter() * 1e-3
     assert (area, perimeter) == pytest.approx((625.0, 100.0))
-    assert 1.5 * area + 0.040 * perimeter == pytest.approx(941.5)
+    assert cmim_ff(area, perimeter) == pytest.approx(941.5)
 
 
 # ---------------------------------------------------------------------------
