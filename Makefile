@@ -10,7 +10,7 @@ BUILD   = build
 # sizes file is $(BUILD)/sizes/<cell>.json.
 REGULATOR_CELLS = error_amp pass_device divider ccomp cload gate_boost ldo
 CELLS           = cgm_bias $(REGULATOR_CELLS) bitcell8t
-LAYOUT_CELLS    = cgm_bias cload
+LAYOUT_CELLS    = cgm_bias cload ccomp
 
 SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
@@ -81,6 +81,10 @@ $(BUILD)/gds/cgm_bias.gds: $(BUILD)/sizes/cgm_bias.json $(wildcard nahwake/layou
 $(BUILD)/gds/cload.gds: $(BUILD)/sizes/cload.json $(wildcard nahwake/layout/*.py)
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) -m nahwake.layout.cload $< $@
+
+$(BUILD)/gds/ccomp.gds: $(BUILD)/sizes/ccomp.json $(wildcard nahwake/layout/*.py)
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) -m nahwake.layout.ccomp $< $@
 
 # The transient model of the load step, the release and the wake, over
 # every corner and the boost's variations; its start-up terms simulate the
