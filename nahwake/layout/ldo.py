@@ -18,7 +18,7 @@ import klayout.db as db
 
 from nahwake.layout.draw import (METALS, STACK_PAD, VIA_PAD, VIA_SIZE, ceil_grid,
                                  floor_grid, port, rect, stack, via)
-from nahwake.layout.layers import (DBU, METAL4, METAL5, TOPMETAL1, TOPVIA1,
+from nahwake.layout.layers import (DBU, METAL4, METAL5, MIM, TOPMETAL1, TOPVIA1,
                                    VIA1, VIA2, VIA3, VIA4, layer, um)
 
 # ---------------------------------------------------------------------------
@@ -28,13 +28,14 @@ EDGE          = 1.0     # block edge to the first cell and to the first track
 CELL_GAP      = 3.0     # cell to cell in the row
 CHANNEL_GAP   = 2.0     # last track to the cells
 PIN_LENGTH    = 2.0     # pin box at the left end of a track
-TRACK_SPACE   = 1.0     # Metal5 tracks apart
+TRACK_SPACE   = 0.6     # Metal5 tracks apart
 WIRE_SPACE    = 0.4     # Metal4 wires apart, and to the cells' own Metal4
 SCAN_STEP     = 0.1     # step of the search for a free wire position
 
-SIGNAL_TRACK  = 0.8
+SIGNAL_TRACK  = 0.6
 SIGNAL_WIRE   = 0.6
-POWER_TRACK   = 4.0
+POWER_TRACK   = 3.0     # the pass device's supply and output
+SUPPLY_TRACK  = 1.2     # VDD and VSS of the other cells
 POWER_WIRE    = 1.5
 
 # Via4 arrays
@@ -55,10 +56,12 @@ JUNCTION_LEAST  = 0.5
 # ---------------------------------------------------------------------------
 #  Nets
 # ---------------------------------------------------------------------------
-# Role order of the row from the left edge, and the roles under cload.
-ROW_ROLES     = ("pass", "amplifier", "bias", "divider", "boost", "cc")
+# Columns from the left edge, each a list of tiers from the channel up;
+# cload lies over the first column.
+COLUMNS       = ((("pass", "bias"), ("divider",), ("amplifier",)),
+                 (("boost",), ("cc",)))
 ROOF_ROLE     = "cl"
-ROOF_OVER     = ("amplifier", "bias", "divider")
+STACK_OVER    = "bias"
 CELL_MODULES  = ("cgm_bias", "error_amp", "gate_boost", "pass_device", "divider", "ccomp", "cload")
 
 # The pass device's supply has its own track, joined to VDD only at the
@@ -108,7 +111,7 @@ def load(folder):
             raise ValueError(f"ldo sizes: {name} has no pins")
         instances.append(Instance(name, role, cell, dict(pins)))
     roles = [instance.role for instance in instances]
-    for role in ROW_ROLES + (ROOF_ROLE,):
+    for role in [role for column in COLUMNS for tier in column for role in tier] + [ROOF_ROLE]:
         if roles.count(role) != 1:
             raise ValueError(f"ldo sizes: exactly one instance must have role {role}")
     sizes = {instance.cell: _json(folder / f"{instance.cell}.json") for instance in instances}
@@ -135,42 +138,73 @@ def _module(cell):
 # ---------------------------------------------------------------------------
 #  Placement
 # ---------------------------------------------------------------------------
-def roof_columns(sizes, span):
-    """The most cload columns whose array fits within span (dbu)."""
+def mim_columns(sizes, width):
+    """The fewest cload columns whose MIM array spans width (dbu), and
+    the array drawn in a scratch layout."""
     module = _module("cload")
-    best = None
     units = sum(1 for device in sizes.get("devices", []) if device.get("kind") == "cap_cmim")
     for columns in range(1, max(units, 1) + 1):
         trial = db.Layout()
         trial.dbu = DBU
-        width = module.draw(trial, sizes, labels=False, columns=columns).cell.bbox().width()
-        if width <= span:
-            best = columns
-    return best or 1
+        cell = module.draw(trial, sizes, labels=False, columns=columns).cell
+        if cell.bbox_per_layer(layer(trial, MIM)).width() >= width or columns == units:
+            return columns
+    raise ValueError("cload has no MIM unit")
+
+
+def tier_boxes(instances, tiers):
+    """Width and height of each tier of a column, cells CELL_GAP apart;
+    the tiers above the first count from the cell of STACK_OVER."""
+    sizes, indent = [], 0
+    for index, tier in enumerate(tiers):
+        boxes = [instances[role].drawn.cell.bbox() for role in tier]
+        width = sum(box.width() for box in boxes) + um(CELL_GAP) * (len(boxes) - 1)
+        if index == 0 and STACK_OVER in tier:
+            indent = sum(instances[role].drawn.cell.bbox().width() + um(CELL_GAP)
+                         for role in tier[:tier.index(STACK_OVER)])
+        sizes.append((width + (indent if index else 0), max(box.height() for box in boxes)))
+    return sizes
+
+
+def place_column(instances, tiers, left, base):
+    """Tiers of cells from base upwards. The first starts at left and the
+    others above the cell of role STACK_OVER where the first holds it, so
+    that no wire from above crosses the pass device's."""
+    y = base
+    for index, (tier, (width, height)) in enumerate(zip(tiers, tier_boxes(instances, tiers))):
+        x = left
+        if index and STACK_OVER in tiers[0]:
+            x = instances[STACK_OVER].drawn.cell.bbox().transformed(instances[STACK_OVER].trans).left
+        for role in tier:
+            box = instances[role].drawn.cell.bbox()
+            instances[role].trans = db.Trans(x - box.left, y - box.bottom)
+            x += box.width() + um(CELL_GAP)
+        y += height + um(CELL_GAP)
 
 
 def place(layout, instances, sizes, channel_top):
-    """Draw every subcell and place the row above the channel and cload
-    over the cells of ROOF_OVER. Returns the row's right edge."""
+    """Draw every subcell and place the columns above the channel, cload
+    over the first with its side strips outside the cells."""
     by_role = {instance.role: instance for instance in instances}
-    base = channel_top + um(CHANNEL_GAP)
-    x = um(EDGE)
-    for role in ROW_ROLES:
+    for role in (role for column in COLUMNS for tier in column for role in tier):
         instance = by_role[role]
         instance.drawn = _module(instance.cell).draw(layout, sizes[instance.cell], labels=False)
-        box = instance.drawn.cell.bbox()
-        instance.trans = db.Trans(x - box.left, base - box.bottom)
-        x += box.width() + um(CELL_GAP)
 
+    base = channel_top + um(CHANNEL_GAP)
+    under = max(width for width, _ in tier_boxes(by_role, COLUMNS[0]))
     roof = by_role[ROOF_ROLE]
-    covered = db.Box()
-    for role in ROOF_OVER:
-        covered += by_role[role].drawn.cell.bbox().transformed(by_role[role].trans)
-    columns = roof_columns(sizes[roof.cell], covered.width())
+    columns = mim_columns(sizes[roof.cell], under)
     roof.drawn = _module(roof.cell).draw(layout, sizes[roof.cell], labels=False, columns=columns)
-    box = roof.drawn.cell.bbox()
-    roof.trans = db.Trans(covered.left - box.left, base - box.bottom)
-    return x - um(CELL_GAP)
+    outline = roof.drawn.cell.bbox()
+    array = roof.drawn.cell.bbox_per_layer(layer(layout, MIM))
+    left = um(EDGE) + (array.left - outline.left) + um(WIRE_SPACE)
+    roof.trans = db.Trans(left - array.left, base - outline.bottom)
+    place_column(by_role, COLUMNS[0], left, base)
+
+    x = outline.transformed(roof.trans).right + um(CELL_GAP)
+    for tiers in COLUMNS[1:]:
+        place_column(by_role, tiers, x, base)
+        x += max(width for width, _ in tier_boxes(by_role, tiers)) + um(CELL_GAP)
 
 
 # ---------------------------------------------------------------------------
@@ -188,7 +222,8 @@ class Request:
 
 def requests(instances):
     """One request per instance port that joins a routed net: power wires
-    first, and among equals the ports with the least room first."""
+    first, and among equals the ports with the least room first. cload's
+    strips span the whole array, so its wires take what is left."""
     found = []
     for instance in instances:
         for port_name, net in instance.pins.items():
@@ -201,7 +236,9 @@ def requests(instances):
             width = um(POWER_WIRE if count > 1 else SIGNAL_WIRE)
             moved = [(level, box.transformed(instance.trans)) for level, box in places]
             found.append(Request(net, instance.name, port_name, moved, width, count))
-    found.sort(key=lambda request: (-request.width, sum(box.width() for _, box in request.places), request.instance))
+    roof = {instance.name for instance in instances if instance.role == ROOF_ROLE}
+    found.sort(key=lambda request: (request.instance in roof, -request.width,
+                                    sum(box.width() for _, box in request.places), request.instance))
     return found
 
 
@@ -224,7 +261,8 @@ def track_heights(nets):
     order = sorted(nets, key=lambda net: (net not in POWER_NETS, POWER_NETS.index(net) if net in POWER_NETS else 0, net))
     tracks, y = {}, um(EDGE)
     for net in order:
-        width = um(POWER_TRACK if net in POWER_NETS else SIGNAL_TRACK)
+        width = um(POWER_TRACK if net in (PASS_SUPPLY, "VOUT") else
+                   SUPPLY_TRACK if net in POWER_NETS else SIGNAL_TRACK)
         tracks[net] = (y + width // 2, width)
         y += width + um(TRACK_SPACE)
     return tracks, y - um(TRACK_SPACE)
@@ -356,7 +394,7 @@ def ldo(folder, name="ldo"):
     counts = {net: provisional.count(net) for net in provisional}
     nets = [net for net in counts if counts[net] > 1 or net in ports or net == PASS_SUPPLY]
     tracks, channel_top = track_heights(nets)
-    right = place(layout, instances, sizes, channel_top)
+    place(layout, instances, sizes, channel_top)
     for instance in instances:
         top.insert(db.CellInstArray(instance.drawn.cell.cell_index(), instance.trans))
 
