@@ -5,13 +5,16 @@
 # bar below the Activ and drains a bar above the poly bar, which is
 # contacted once above the leftmost source. A finger narrower than 0.3 um
 # gets its contact regions widened to 0.3 um, with the gate moved to keep
-# Gat.d from the wider Activ.
+# Gat.d from the wider Activ. A strapped body leaves its drains to a Metal2
+# strap above: no column crosses the poly bar, which is then contacted
+# along its whole length under a Metal1 gate bar, and every column is one
+# via pad wide.
 
 import klayout.db as db
 
-from nahwake.layout.draw import (CONT_IN_ACTIV, CONT_SIZE, contacts,
-                                 floor_grid, grid_length, length_text,
-                                 on_grid, rect)
+from nahwake.layout.draw import (CONT_IN_ACTIV, CONT_SIZE, VIA_PAD,
+                                 contacts, floor_grid, grid_length,
+                                 length_text, on_grid, rect)
 from nahwake.layout.layers import ACTIV, CONT, DBU, GATPOLY, METAL1, um
 
 # ---------------------------------------------------------------------------
@@ -63,10 +66,12 @@ def checked_size(kind, w, l, ng):
 # ---------------------------------------------------------------------------
 #  Transistor body, shared with pmos
 # ---------------------------------------------------------------------------
-def transistor(cell, width, length, ng):
+def transistor(cell, width, length, ng, strapped=False):
     """Draw Activ, poly, contacts and Metal1 of a device in cell (sizes in
     database units). Returns the terminals and the geometry that the
-    implants of a PMOS are drawn around."""
+    implants of a PMOS are drawn around. A strapped body has no drain
+    terminal; its terminals hold the Metal1 columns as sources and drains
+    instead."""
     finger = width // ng
     cont = um(CONT_SIZE)
     over = um(CONT_IN_ACTIV)
@@ -102,17 +107,22 @@ def transistor(cell, width, length, ng):
     drains = columns[1::2]
 
     bar_over = um(BAR_OVER)
+    side = (um(VIA_PAD) - cont) // 2 if strapped else 0
     source_top = strip_low - um(M1_SPACE_WIDE)
     source_bottom = source_top - um(BAR)
     source = rect(cell, METAL1, sources[0] - bar_over, source_bottom, sources[-1] + cont + bar_over, source_top)
-    for column in sources:
-        rect(cell, METAL1, column, source_bottom, column + cont, strip_high)
+    source_columns = [rect(cell, METAL1, column - side, source_bottom, column + cont + side, strip_high)
+                      for column in sources]
 
-    drain_bottom = top + um(POLY_BAR_HIGH) + um(M1_SPACE_WIDE)
-    drain_top = drain_bottom + um(BAR)
-    drain = rect(cell, METAL1, drains[0] - bar_over, drain_bottom, drains[-1] + cont + bar_over, drain_top)
-    for column in drains:
-        rect(cell, METAL1, column, strip_low, column + cont, drain_top)
+    if strapped:
+        drain_columns = [rect(cell, METAL1, column - side, strip_low, column + cont + side, strip_high)
+                         for column in drains]
+    else:
+        drain_bottom = top + um(POLY_BAR_HIGH) + um(M1_SPACE_WIDE)
+        drain_top = drain_bottom + um(BAR)
+        drain = rect(cell, METAL1, drains[0] - bar_over, drain_bottom, drains[-1] + cont + bar_over, drain_top)
+        for column in drains:
+            rect(cell, METAL1, column, strip_low, column + cont, drain_top)
 
     # Gates, poly bar and gate contact
     poly_bottom = -um(ENDCAP)
@@ -120,14 +130,19 @@ def transistor(cell, width, length, ng):
     bar_high = top + um(POLY_BAR_HIGH)
     for gate in gates:
         rect(cell, GATPOLY, gate, poly_bottom, gate + length, bar_high)
-    rect(cell, GATPOLY, columns[0] - over, bar_low, gates[-1] + length, bar_high)
-    contact_low = top + um(GATE_CONT_LOW)
-    rect(cell, CONT, columns[0], contact_low, columns[0] + cont, contact_low + cont)
-    centre = columns[0] + cont // 2
-    half = um(PAD_HALF_WIDTH)
-    gate_pad = rect(cell, METAL1, centre - half, bar_low, centre + half, bar_high)
+    poly_bar = rect(cell, GATPOLY, columns[0] - over, bar_low, gates[-1] + length, bar_high)
+    if strapped:
+        contacts(cell, poly_bar)
+        gate_bar = rect(cell, METAL1, poly_bar.left, bar_low, poly_bar.right, bar_low + um(BAR))
+        terminals = {"g": gate_bar, "s": source, "sources": source_columns, "drains": drain_columns}
+    else:
+        contact_low = top + um(GATE_CONT_LOW)
+        rect(cell, CONT, columns[0], contact_low, columns[0] + cont, contact_low + cont)
+        centre = columns[0] + cont // 2
+        half = um(PAD_HALF_WIDTH)
+        gate_pad = rect(cell, METAL1, centre - half, bar_low, centre + half, bar_high)
+        terminals = {"d": drain, "g": gate_pad, "s": source}
 
-    terminals = {"d": drain, "g": gate_pad, "s": source}
     activ = db.Box(0, min(low, 0), right, max(high, finger))
     channel = db.Box(gates[0], 0, gates[-1] + length, finger)
     poly = db.Box(columns[0] - over, poly_bottom, gates[-1] + length, bar_high)

@@ -30,15 +30,18 @@ def implants(cell, activ, channel, poly):
     return psd, nwell
 
 
-def pmos(layout, w, l, ng=1):
+def pmos(layout, w, l, ng=1, strapped=False):
     """An sg13_lv_pmos of total width w and length l (um) in ng fingers, in
     its own NWell. Returns the cell and its Metal1 terminals d, g and s in
-    database units. Equal sizes share one cell."""
+    database units, or for a strapped body (nmos.py) g, s and the source
+    and drain columns. Equal sizes share one cell."""
     width, length, ng = checked_size("pmos", w, l, ng)
     name = f"pmos_w{length_text(width)}_l{length_text(length)}_ng{ng}"
+    if strapped:
+        name += "_strapped"
     if layout.has_cell(name):
-        return layout.cell(name), transistor(None, width, length, ng)[0]
+        return layout.cell(name), transistor(None, width, length, ng, strapped)[0]
     cell = layout.create_cell(name)
-    terminals, activ, channel, poly = transistor(cell, width, length, ng)
+    terminals, activ, channel, poly = transistor(cell, width, length, ng, strapped)
     implants(cell, activ, channel, poly)
     return cell, terminals
