@@ -162,6 +162,6 @@ def port(cell, level, box, name):
     drawing, pin, text = METALS[level]
     layout = cell.layout()
     cell.shapes(layer(layout, pin)).insert(box)
-    centre = box.center()
+    x, y = floor_grid(box.center().x), floor_grid(box.center().y)
     for pair in (pin, text):
-        cell.shapes(layer(layout, pair)).insert(db.Text(name, db.Trans(centre.x, centre.y)))
+        cell.shapes(layer(layout, pair)).insert(db.Text(name, db.Trans(x, y)))

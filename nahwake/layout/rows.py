@@ -67,7 +67,7 @@ class Device:
     role: str
 
 
-def load_sizes(path):
+def load_sizes(path, supplies=SUPPLIES):
     """Devices and ports of the cell from a sizes JSON file. Anything
     missing or of the wrong type is refused with ValueError."""
     try:
@@ -75,18 +75,18 @@ def load_sizes(path):
             data = json.load(handle)
     except json.JSONDecodeError as error:
         raise ValueError(f"{path}: not JSON ({error})") from None
-    return parse_sizes(data, path)
+    return parse_sizes(data, path, supplies=supplies)
 
 
-def parse_sizes(data, path="sizes", kinds=("nmos", "pmos", "rppd")):
+def parse_sizes(data, path="sizes", kinds=("nmos", "pmos", "rppd"), supplies=SUPPLIES):
     """Devices and ports from the parsed sizes file; devices of kinds not
-    listed are left to the caller."""
+    listed are left to the caller. Every supply named must be a port."""
     if not isinstance(data, dict):
         raise ValueError(f"{path}: the top level is not an object")
     ports = data.get("ports")
     if not isinstance(ports, list) or not all(isinstance(name, str) for name in ports):
         raise ValueError(f"{path}: ports must be a list of names")
-    for supply in SUPPLIES:
+    for supply in supplies:
         if supply not in ports:
             raise ValueError(f"{path}: port {supply} is missing")
     entries = data.get("devices")
@@ -411,6 +411,17 @@ def resistor_units(layout, chain, spare):
     return units, ends, bridges
 
 
+def vss_rail(cell, heads, right):
+    """A Metal1 rail from y = 0 up to the highest head, BLOCK_GAP right of
+    right, with a stub from each head. Returns the rail."""
+    rail = right + um(BLOCK_GAP)
+    box = rect(cell, METAL1, rail, 0, rail + um(RAIL_WIDTH), max(head.top for head in heads))
+    for head in heads:
+        middle = floor_grid(head.center().y)
+        rect(cell, METAL1, head.right - HALF_PAD, middle - HALF_PAD, rail, middle + HALF_PAD)
+    return box
+
+
 # ---------------------------------------------------------------------------
 #  Cell
 # ---------------------------------------------------------------------------
@@ -514,12 +525,7 @@ def draw_rows(layout, ports, devices, name, labels=True):
     # VSS rail right of the resistors
     right_heads = [box for net, box, side in ends if side == "right"]
     if right_heads:
-        rail = cell_right + um(BLOCK_GAP)
-        rect(top, METAL1, rail, 0, rail + um(RAIL_WIDTH), max(box.top for box in right_heads))
-        for box in right_heads:
-            middle = floor_grid(box.center().y)
-            rect(top, METAL1, box.right - HALF_PAD, middle - HALF_PAD, rail, middle + HALF_PAD)
-        cell_right = rail + um(RAIL_WIDTH)
+        cell_right = vss_rail(top, right_heads, cell_right).right
 
     # Tie strips and supply straps
     ptap_cell, ptap_pins = ptap(layout, (cell_right - rows.left) * DBU, TIE_HEIGHT)
