@@ -10,7 +10,7 @@ BUILD   = build
 # sizes file is $(BUILD)/sizes/<cell>.json.
 REGULATOR_CELLS = error_amp pass_device divider ccomp cload gate_boost ldo
 CELLS           = cgm_bias $(REGULATOR_CELLS) bitcell8t
-LAYOUT_CELLS    = cgm_bias
+LAYOUT_CELLS    = cgm_bias pass_device divider
 
 SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
@@ -74,9 +74,10 @@ $(BUILD)/samples/.done: $(BUILD)/.setup $(wildcard nahwake/layout/*.py)
 	$(PYTHON) -m nahwake.layout.samples $(BUILD)/gds $(BUILD)/samples
 	touch $@
 
-$(BUILD)/gds/cgm_bias.gds: $(BUILD)/sizes/cgm_bias.json $(wildcard nahwake/layout/*.py)
+# Each drawn cell has a script of its own name that reads its sizes file.
+$(BUILD)/gds/%.gds: $(BUILD)/sizes/%.json $(wildcard nahwake/layout/*.py)
 	mkdir -p $(BUILD)/gds
-	$(PYTHON) -m nahwake.layout.cgm_bias $< $@
+	$(PYTHON) -m nahwake.layout.$* $< $@
 
 # The transient model of the load step, the release and the wake, over
 # every corner and the boost's variations; its start-up terms simulate the
