@@ -10,7 +10,7 @@ BUILD   = build
 # sizes file is $(BUILD)/sizes/<cell>.json.
 REGULATOR_CELLS = error_amp pass_device divider ccomp cload gate_boost ldo
 CELLS           = cgm_bias $(REGULATOR_CELLS) bitcell8t
-LAYOUT_CELLS    = cgm_bias pass_device divider
+LAYOUT_CELLS    = cgm_bias gate_boost cload ccomp pass_device divider
 
 SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
@@ -74,7 +74,7 @@ $(BUILD)/samples/.done: $(BUILD)/.setup $(wildcard nahwake/layout/*.py)
 	$(PYTHON) -m nahwake.layout.samples $(BUILD)/gds $(BUILD)/samples
 	touch $@
 
-# Each drawn cell has a script of its own name that reads its sizes file.
+# Every subcell is drawn from its own sizes file by the module of its name.
 $(BUILD)/gds/%.gds: $(BUILD)/sizes/%.json $(wildcard nahwake/layout/*.py)
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) -m nahwake.layout.$* $< $@
