@@ -35,14 +35,17 @@ def drawn(sizes):
     return layout, cell_module.draw(layout, sizes)
 
 
-def gates_by_length(cell):
-    """Finger widths of the gate regions, keyed by their length (dbu)."""
-    gates = region(cell, ACTIV) & region(cell, GATPOLY)
-    widths = {}
-    for polygon in gates.each():
-        box = polygon.bbox()
-        widths.setdefault(box.width(), []).append(box.height())
-    return widths
+def gates(cell):
+    """(length, width) of each gate region of a cell, in dbu."""
+    overlap = region(cell, ACTIV) & region(cell, GATPOLY)
+    return [(polygon.bbox().width(), polygon.bbox().height()) for polygon in overlap.each()]
+
+
+def transistors(cell):
+    """The strapped row and the pull-up placed in the cell."""
+    placed = {inst.cell.name.endswith("_strapped"): inst for inst in cell.each_inst()
+              if inst.cell.name.startswith("pmos")}
+    return placed[True], placed[False]
 
 
 # ---------------------------------------------------------------------------
@@ -50,16 +53,14 @@ def gates_by_length(cell):
 # ---------------------------------------------------------------------------
 def test_fingers_and_width_match_the_sizes_file(sizes, drawn):
     layout, result = drawn
-    main, pullup = device(sizes, "pass"), device(sizes, "pullup")
-    widths = gates_by_length(result.cell)
-    assert sorted(widths) == sorted({um(main["l"]), um(pullup["l"])})
-
-    fingers = widths[um(main["l"])]
-    assert len(fingers) == main["ng"]
-    assert sum(fingers) == um(main["w"])
-    assert len(set(fingers)) == 1
-    assert len(widths[um(pullup["l"])]) == pullup["ng"]
-    assert sum(widths[um(pullup["l"])]) == um(pullup["w"])
+    row, pull = transistors(result.cell)
+    assert len(gates(result.cell)) == len(gates(row.cell)) + len(gates(pull.cell))
+    for inst, entry in ((row, device(sizes, "pass")), (pull, device(sizes, "pullup"))):
+        found = gates(inst.cell)
+        assert len(found) == entry["ng"]
+        assert sum(width for length, width in found) == um(entry["w"])
+        assert {length for length, width in found} == {um(entry["l"])}
+        assert len({width for length, width in found}) == 1
 
 
 def test_cell_is_on_grid_in_one_well(drawn):
@@ -76,9 +77,8 @@ def test_cell_is_on_grid_in_one_well(drawn):
 # ---------------------------------------------------------------------------
 def test_straps_run_the_row_and_are_wide(drawn):
     layout, result = drawn
-    placed = {inst.cell.name.endswith("_strapped"): inst.cell.bbox_per_layer(layer(layout, ACTIV)).transformed(inst.trans)
-              for inst in result.cell.each_inst() if inst.cell.name.startswith("pmos")}
-    fingers, pullup = placed[True], placed[False]
+    fingers, pullup = (inst.cell.bbox_per_layer(layer(layout, ACTIV)).transformed(inst.trans)
+                       for inst in transistors(result.cell))
     assert pullup.left > fingers.right
     for net in ("VDD", "VOUT"):
         (level, strap), = result.pins[net]
@@ -89,25 +89,25 @@ def test_straps_run_the_row_and_are_wide(drawn):
 
 def test_every_column_has_vias_to_its_own_strap(sizes, drawn):
     layout, result = drawn
-    main = device(sizes, "pass")
+    pass_mos = device(sizes, "pass")
     vias = region(result.cell, VIA1)
     columns = {}
     for net in ("VDD", "VOUT"):
         (level, strap), = result.pins[net]
         inside = vias & db.Region(strap)
         columns[net] = {polygon.bbox().center().x for polygon in inside.each()}
-    assert len(columns["VDD"]) == main["ng"] // 2 + 1
-    assert len(columns["VOUT"]) == (main["ng"] + 1) // 2
+    assert len(columns["VDD"]) == pass_mos["ng"] // 2 + 1
+    assert len(columns["VOUT"]) == (pass_mos["ng"] + 1) // 2
     assert not columns["VDD"] & columns["VOUT"]
 
 
 def test_gate_bar_is_contacted_along_its_length(sizes):
-    main = device(sizes, "pass")
+    pass_mos = device(sizes, "pass")
     layout = new_layout()
-    cell, terminals = pmos(layout, main["w"], main["l"], main["ng"], strapped=True)
+    cell, terminals = pmos(layout, pass_mos["w"], pass_mos["l"], pass_mos["ng"], strapped=True)
     bar = terminals["g"]
     on_bar = region(cell, CONT) & db.Region(bar)
-    assert on_bar.count() >= main["ng"]
+    assert on_bar.count() >= pass_mos["ng"]
     assert on_bar.bbox().width() > bar.width() * 0.9
 
     # No Metal1 of a column reaches the gate bar
@@ -115,7 +115,7 @@ def test_gate_bar_is_contacted_along_its_length(sizes):
     pieces = [polygon for polygon in metal.each() if polygon.touches(bar)]
     assert len(pieces) == 1 and pieces[0].bbox() == bar
     assert sorted(terminals) == ["drains", "g", "s", "sources"]
-    assert len(terminals["sources"]) + len(terminals["drains"]) == main["ng"] + 1
+    assert len(terminals["sources"]) + len(terminals["drains"]) == pass_mos["ng"] + 1
 
 
 # ---------------------------------------------------------------------------

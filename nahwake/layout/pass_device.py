@@ -45,15 +45,15 @@ def pick_devices(devices):
         by_role.setdefault(device.role, []).append(device)
     if sorted(by_role) != sorted(ROLES) or any(len(found) != 1 for found in by_role.values()):
         raise ValueError(f"pass_device needs exactly one pmos of each role {', '.join(ROLES)}")
-    main, pullup = by_role["pass"][0], by_role["pullup"][0]
-    for device in (main, pullup):
+    pass_mos, pullup = by_role["pass"][0], by_role["pullup"][0]
+    for device in (pass_mos, pullup):
         if device.kind != "pmos":
             raise ValueError(f"{device.name}: the pass device and its pull-up are pmos")
         if device.pins["s"] != device.pins["b"]:
             raise ValueError(f"{device.name}: the source must be the well, {device.pins['b']}")
-    if pullup.pins["d"] != main.pins["g"]:
-        raise ValueError(f"{pullup.name}: the drain must be the pass gate {main.pins['g']}")
-    return main, pullup
+    if pullup.pins["d"] != pass_mos.pins["g"]:
+        raise ValueError(f"{pullup.name}: the drain must be the pass gate {pass_mos.pins['g']}")
+    return pass_mos, pullup
 
 
 # ---------------------------------------------------------------------------
@@ -95,11 +95,11 @@ def pass_device(layout, ports, devices, name="pass_device", labels=True):
     if layout.has_cell(name):
         raise ValueError(f"cell {name} already exists")
     check_bodies(devices)
-    main, pullup = pick_devices(devices)
+    pass_mos, pullup = pick_devices(devices)
     top = layout.create_cell(name)
 
     # Row and pull-up with their Activ bottoms on y = 0
-    row, row_pins = pmos(layout, main.w, main.l, main.ng, strapped=True)
+    row, row_pins = pmos(layout, pass_mos.w, pass_mos.l, pass_mos.ng, strapped=True)
     pull, pull_pins = pmos(layout, pullup.w, pullup.l, pullup.ng)
     activ = row.bbox_per_layer(layer(layout, ACTIV))
     pull_activ = pull.bbox_per_layer(layer(layout, ACTIV))
@@ -133,7 +133,7 @@ def pass_device(layout, ports, devices, name="pass_device", labels=True):
                        gate_bar.bottom - um(STRAP_SPACE))
     for strap in (source_strap, drain_strap):
         if strap.height() < um(STRAP_MIN):
-            raise ValueError(f"{main.name}: fingers of {main.w / main.ng:g} um leave a strap "
+            raise ValueError(f"{pass_mos.name}: fingers of {pass_mos.w / pass_mos.ng:g} um leave a strap "
                              f"of {strap.height() * DBU:g} um, below {STRAP_MIN} um")
     strap_cuts(top, row_pins["sources"], source_strap)
     strap_cuts(top, row_pins["drains"], drain_strap)
@@ -152,8 +152,8 @@ def pass_device(layout, ports, devices, name="pass_device", labels=True):
     enable = metal2_line(top, centre.x, centre.y, centre.y)
 
     # Ports
-    wires = {main.pins["s"]: source_strap, main.pins["d"]: drain_strap,
-             main.pins["g"]: gate_line, pullup.pins["g"]: enable}
+    wires = {pass_mos.pins["s"]: source_strap, pass_mos.pins["d"]: drain_strap,
+             pass_mos.pins["g"]: gate_line, pullup.pins["g"]: enable}
     pins = {}
     for net in ports:
         if net not in wires:
