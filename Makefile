@@ -10,7 +10,7 @@ BUILD   = build
 # sizes file is $(BUILD)/sizes/<cell>.json.
 REGULATOR_CELLS = error_amp pass_device divider ccomp cload gate_boost ldo
 CELLS           = cgm_bias $(REGULATOR_CELLS) bitcell8t
-LAYOUT_CELLS    = cgm_bias gate_boost cload ccomp
+LAYOUT_CELLS    = cgm_bias gate_boost cload ccomp pass_device divider
 
 SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
