@@ -83,7 +83,45 @@ An instance of ``error_amp`` in ``ldo`` reads as below.
    {"name": "XAMP", "kind": "cell", "cell": "error_amp", "role": "core",
     "pins": {"VDD": "VDD", "VSS": "VSS", "INP": "VREF", "INN": "tap", "NBIAS": "nbias", "OUT": "gate"}}
 
-3. Writer
+3. Matched groups
+=================
+
+The two-row layout (``nahwake.layout.rows``) places the units of matched
+devices side by side in a row. A unit of a matched group carries the keys
+below as well, and every unit and dummy of a group has the same kind,
+``w``, ``l`` and ``ng``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Key
+     - Contents
+   * - ``group``
+     - name of the matched group (``M2``)
+   * - ``side``
+     - the device that the unit is a part of (``M2A``)
+   * - ``pattern``
+     - ``centroid`` or ``interdigitated``
+
+The centroid pattern nests the sides around each other with the side of most
+units outermost, so two sides of two units read A B B A. The interdigitated
+pattern takes the sides in turn (A B A B) and needs as many units on each
+side. A dummy of a group has the role ``dummy`` and the ``group`` key but no
+``side`` or ``pattern``, and half of the group's dummies are placed at each
+end. The groups of a row are placed in the order in which they first appear
+in the file, and the other devices follow them.
+
+Devices of role ``core`` or ``mirror`` without a ``group`` form one centroid
+group, placed first, whose sides are the names less a trailing capital
+(``M15A`` is a unit of ``M15``), with the dummies that have no ``group`` at
+its ends. ``cgm_bias`` is placed this way.
+
+The netlist holds every unit and dummy as a device of its own. LVS merges
+the parallel units and drops the dummies, whose terminals are all on VSS or
+VDD.
+
+4. Writer
 =========
 
 The writer takes every sizes file of a hierarchy at once, in any order, and

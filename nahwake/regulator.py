@@ -30,6 +30,10 @@ RPPD_W_UM        = 0.5
 VDS_PROBE        = 0.3       # drain voltage at which a device is first sized
 PSRR_FREQUENCIES = (1e4, 1e6)
 
+# Units a side of the amplifier's matched devices, by role. The pair is
+# drawn A B B A between dummies, the mirror and the sources interdigitated.
+UNITS_A_SIDE = {"pair": 2, "mirror": 2, "source": 4}
+
 
 class RegulatorError(ValueError):
     pass
@@ -686,10 +690,19 @@ class _Cell:
     def __init__(self, name, ports, directions):
         self.sizes = {"cell": name, "ports": list(ports), "ports_dir": dict(zip(ports, directions)), "devices": []}
 
-    def mos(self, name, kind, d, g, s, b, size, role, fingers=None):
+    def mos(self, name, kind, d, g, s, b, size, role, fingers=None, **matching):
         fingers = size.ng if fingers is None else fingers
         self.sizes["devices"].append({"name": name, "kind": kind, "pins": {"d": d, "g": g, "s": s, "b": b},
-                                      "w": round(size.w * fingers, 4), "l": size.l, "ng": fingers, "role": role})
+                                      "w": round(size.w * fingers, 4), "l": size.l, "ng": fingers, "role": role,
+                                      **matching})
+
+    def units(self, name, kind, d, g, s, b, size, role, group, pattern, fingers=None):
+        """One device as equal units of a matched group, named name1,
+        name2 and so on, with the device as their side. Returns the unit."""
+        unit = split(size, size.ng if fingers is None else fingers, UNITS_A_SIDE[role])
+        for index in range(UNITS_A_SIDE[role]):
+            self.mos(f"{name}{index + 1}", kind, d, g, s, b, unit, role, group=group, side=name, pattern=pattern)
+        return unit
 
     def stack(self, prefix, kind, gate, rail, size, count, replica):
         """count devices in series from the rail, under a diode-connected
@@ -713,6 +726,17 @@ class _Cell:
         self.sizes["devices"].append({"name": name, "kind": "cell", "cell": child, "pins": dict(pins), "role": role})
 
 
+def split(size, fingers, count):
+    """The unit of count equal parallel units of a device of fingers
+    fingers: whole fingers where they divide, else narrower fingers."""
+    if fingers % count == 0:
+        return Mos(size.w, fingers // count, size.l)
+    width = size.w / count
+    if abs(width / 0.005 - round(width / 0.005)) > 1e-6:
+        raise RegulatorError(f"a {size.w} um finger does not split into {count} units on the 5 nm grid")
+    return Mos(round(width, 4), fingers, size.l)
+
+
 def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
     """Sizes documents of the regulator's cells, children first."""
     n, p = "nmos", "pmos"
@@ -724,16 +748,19 @@ def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
     a.mos("MPT", p, "vbt", "PBIAS", "VDD", "VDD", amp.unit_p, "bias")
     a.mos("MTD", n, "vbt", "vbt", "VSS", "VSS", amp.unit_tail, "tail")
     a.mos("MT", n, "nt", "vbt", "VSS", "VSS", amp.unit_tail, "tail", amp.unit_tail.ng * amp.tail_units)
-    a.mos("M2A", n, "fa", "TAP", "nt", "VSS", amp.pair, "pair")
-    a.mos("M2B", n, "fb", "VREF", "nt", "VSS", amp.pair, "pair")
+    a.units("M2A", n, "fa", "TAP", "nt", "VSS", amp.pair, "pair", "M2", "centroid")
+    pair_unit = a.units("M2B", n, "fb", "VREF", "nt", "VSS", amp.pair, "pair", "M2", "centroid")
+    for name in ("MD1", "MD2"):
+        a.mos(name, n, "VSS", "VSS", "VSS", "VSS", pair_unit, "dummy", group="M2")
     for side, drain in (("A", "fa"), ("B", "fb")):
-        a.mos(f"MP1{side}", p, drain, "PBIAS", "VDD", "VDD", amp.unit_p, "source", amp.unit_p.ng * amp.source_units)
+        a.units(f"MP1{side}", p, drain, "PBIAS", "VDD", "VDD", amp.unit_p, "source", "MP1", "interdigitated",
+                amp.unit_p.ng * amp.source_units)
     a.mos("MP2A", p, "da", "vbpc", "fa", "VDD", amp.cascode_p, "cascode")
     a.mos("MP2B", p, "OUT", "vbpc", "fb", "VDD", amp.cascode_p, "cascode")
     a.mos("MN2A", n, "da", "vbnc", "sa", "VSS", amp.cascode_n, "cascode")
     a.mos("MN2B", n, "OUT", "vbnc", "sb", "VSS", amp.cascode_n, "cascode")
-    a.mos("MN1A", n, "sa", "da", "VSS", "VSS", amp.mirror_n, "mirror")
-    a.mos("MN1B", n, "sb", "da", "VSS", "VSS", amp.mirror_n, "mirror")
+    a.units("MN1A", n, "sa", "da", "VSS", "VSS", amp.mirror_n, "mirror", "MN1", "interdigitated")
+    a.units("MN1B", n, "sb", "da", "VSS", "VSS", amp.mirror_n, "mirror", "MN1", "interdigitated")
 
     # Cascode biases: rail-side devices in series under the cascode replica
     a.mos("MPX", p, "vbnc", "PBIAS", "VDD", "VDD", amp.unit_p, "bias")

@@ -186,3 +186,27 @@ def test_array_cases_are_covered_by_the_chosen_cc(report):
     assert len(array_cases) == 2 * 2 * len(kit.CORNER_NAMES)
     for key in array_cases:
         assert report["loop"][key]["pm_deg"] >= 50.0, key
+
+
+# ---------------------------------------------------------------------------
+#  Matched units
+# ---------------------------------------------------------------------------
+
+def test_split_keeps_fingers_where_they_divide():
+    assert regulator.split(regulator.Mos(3.74, 1, 1.0), 8, 4) == regulator.Mos(3.74, 2, 1.0)
+    assert regulator.split(regulator.Mos(4.1, 1, 1.0), 1, 2) == regulator.Mos(2.05, 1, 1.0)
+
+
+def test_split_off_the_grid_fails():
+    with pytest.raises(regulator.RegulatorError, match="5 nm grid"):
+        regulator.split(regulator.Mos(1.83, 1, 2.0), 1, 4)
+
+
+def test_amplifier_units_add_up_to_the_sized_devices(sized):
+    chosen, states, amp = sized
+    entries = json.loads(built(SIZES / "error_amp.json").read_text())["devices"]
+    for side, size, fingers in (("M2A", amp.pair, amp.pair.ng), ("MN1B", amp.mirror_n, amp.mirror_n.ng),
+                                ("MP1A", amp.unit_p, amp.unit_p.ng * amp.source_units)):
+        units = [entry for entry in entries if entry.get("side") == side]
+        assert len(units) == regulator.UNITS_A_SIDE[units[0]["role"]]
+        assert sum(entry["w"] for entry in units) == pytest.approx(size.w * fingers, abs=1e-9)

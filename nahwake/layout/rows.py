@@ -47,6 +47,7 @@ KNOWN_KINDS   = ("nmos", "pmos", "rppd", "cap_cmim")
 MOS_PINS      = ("d", "g", "s", "b")
 RES_PINS      = ("1", "2", "bn")
 MATCHED_ROLES = ("core", "mirror")
+PATTERNS      = ("centroid", "interdigitated")
 
 HALF_PAD = um(VIA_PAD) // 2
 
@@ -65,6 +66,9 @@ class Device:
     l: float
     ng: int
     role: str
+    group: str = ""
+    side: str = ""
+    pattern: str = ""
 
 
 def load_sizes(path):
@@ -139,7 +143,33 @@ def _device(path, entry):
     role = entry.get("role")
     if not isinstance(role, str):
         raise ValueError(f"{path}: {name} has no role")
-    return Device(name, kind, dict(pins), sizes[0], sizes[1], ng, role)
+    group, side, pattern = _matching(path, name, kind, role, entry)
+    return Device(name, kind, dict(pins), sizes[0], sizes[1], ng, role, group, side, pattern)
+
+
+def _matching(path, name, kind, role, entry):
+    """Group, side and pattern of a unit of a matched group; a dummy of a
+    group has no side and no pattern of its own."""
+    if "group" not in entry:
+        for key in ("side", "pattern"):
+            if key in entry:
+                raise ValueError(f"{path}: {name} has a {key} but no group")
+        return "", "", ""
+    group = entry["group"]
+    if not isinstance(group, str) or not group:
+        raise ValueError(f"{path}: {name} group must be a name")
+    if kind == "rppd":
+        raise ValueError(f"{path}: {name} is a resistor, which matched groups do not take")
+    if role == "dummy":
+        if "side" in entry or "pattern" in entry:
+            raise ValueError(f"{path}: dummy {name} takes no side or pattern")
+        return group, "", ""
+    side, pattern = entry.get("side"), entry.get("pattern")
+    if not isinstance(side, str) or not side:
+        raise ValueError(f"{path}: {name} in group {group} has no side")
+    if pattern not in PATTERNS:
+        raise ValueError(f"{path}: {name} pattern must be one of {', '.join(PATTERNS)}")
+    return group, side, pattern
 
 
 # ---------------------------------------------------------------------------
@@ -150,13 +180,23 @@ def _base(name):
     return match.group(1) if match else name
 
 
+def side_of(device):
+    """The device a unit belongs to: its side, or else its name without a
+    trailing capital (M15A is a unit of M15)."""
+    return device.side or _base(device.name)
+
+
+def units_by_side(devices):
+    sides = {}
+    for device in devices:
+        sides.setdefault(side_of(device), []).append(device)
+    return sides
+
+
 def centroid_order(devices):
     """Units of each matched device nested around each other, the device
     with the most units outermost (M15 M15 M13 M15 M15)."""
-    groups = {}
-    for device in devices:
-        groups.setdefault(_base(device.name), []).append(device)
-    ordered = sorted(groups.values(), key=lambda units: (-len(units), _base(units[0].name)))
+    ordered = sorted(units_by_side(devices).values(), key=lambda units: (-len(units), side_of(units[0])))
     if not ordered:
         return []
     sequence = list(ordered[-1])
@@ -166,16 +206,54 @@ def centroid_order(devices):
     return sequence
 
 
+def interdigitated_order(devices):
+    """Units of the matched devices taken in turn (A B A B)."""
+    sides = [units for _, units in sorted(units_by_side(devices).items())]
+    if len({len(units) for units in sides}) > 1:
+        raise ValueError(f"interdigitated sides {', '.join(sorted(units_by_side(devices)))} differ in unit count")
+    return [units[index] for index in range(len(sides[0]) if sides else 0) for units in sides]
+
+
+def matched_groups(devices):
+    """Matched groups of a row as (units in order, dummies), in the order in
+    which the groups first appear. The ungrouped core and mirror devices
+    form one group with the ungrouped dummies, which comes first."""
+    legacy = [device for device in devices if not device.group and device.role in MATCHED_ROLES]
+    spare = [device for device in devices if not device.group and device.role == "dummy"]
+    groups = [(centroid_order(legacy), spare)] if legacy or spare else []
+
+    members = {}
+    for device in devices:
+        if device.group:
+            members.setdefault(device.group, []).append(device)
+    for name, group in members.items():
+        units = [device for device in group if device.role != "dummy"]
+        dummies = [device for device in group if device.role == "dummy"]
+        if not units:
+            raise ValueError(f"group {name} holds only dummies")
+        patterns = {device.pattern for device in units}
+        if len(patterns) > 1:
+            raise ValueError(f"group {name} mixes the patterns {', '.join(sorted(patterns))}")
+        shapes = {(device.kind, device.w, device.l, device.ng) for device in group}
+        if len(shapes) > 1:
+            raise ValueError(f"the units and dummies of group {name} differ in size")
+        arrange = centroid_order if patterns == {"centroid"} else interdigitated_order
+        groups.append((arrange(units), dummies))
+    return groups
+
+
 def row_order(devices):
-    """Dummies, matched units, dummies, then the rest after a wider gap.
-    Returns (device, gap before it in um) pairs."""
-    dummies = [device for device in devices if device.role == "dummy"]
-    matched = [device for device in devices if device.role in MATCHED_ROLES]
-    rest = [device for device in devices if device.role not in MATCHED_ROLES + ("dummy",)]
-    half = len(dummies) // 2
-    line = dummies[:half] + centroid_order(matched) + dummies[half:]
-    order = [(device, DEVICE_GAP) for device in line]
-    order += [(device, GROUP_GAP if index == 0 and line else DEVICE_GAP) for index, device in enumerate(rest)]
+    """Each matched group between its dummies, the groups a wider gap
+    apart, then the rest after a wider gap. Returns (device, gap before
+    it in um) pairs."""
+    order = []
+    for units, dummies in matched_groups(devices):
+        half = len(dummies) // 2
+        line = dummies[:half] + units + dummies[half:]
+        order += [(device, GROUP_GAP if index == 0 and order else DEVICE_GAP) for index, device in enumerate(line)]
+    rest = [device for device in devices
+            if not device.group and device.role not in MATCHED_ROLES + ("dummy",)]
+    order += [(device, GROUP_GAP if index == 0 and order else DEVICE_GAP) for index, device in enumerate(rest)]
     return order
 
 
@@ -424,8 +502,9 @@ def check_bodies(devices):
             raise ValueError(f"{device.name}: a dummy rppd must have every pin on VSS")
 
 
-def draw_rows(layout, ports, devices, name, labels=True):
-    """Draw the cell into layout and return it with its pins."""
+def draw_rows(layout, ports, devices, name, labels=True, tie_height=TIE_HEIGHT):
+    """Draw the cell into layout and return it with its pins. The tie
+    strips, which carry the VDD and VSS pins, are tie_height um tall."""
     if layout.has_cell(name):
         raise ValueError(f"cell {name} already exists")
     top = layout.create_cell(name)
@@ -450,7 +529,7 @@ def draw_rows(layout, ports, devices, name, labels=True):
     order = track_order(lower_gd + upper_gd)
 
     # Lower half, bottom up
-    tie = um(TIE_HEIGHT)
+    tie = um(tie_height)
     floor = tie + um(TIE_GAP)
     source_nets = sorted({stub.net for stub in row_stubs(lower, "VSS", False)[1]})
     source_tracks, y = band(floor, source_nets)
@@ -522,11 +601,11 @@ def draw_rows(layout, ports, devices, name, labels=True):
         cell_right = rail + um(RAIL_WIDTH)
 
     # Tie strips and supply straps
-    ptap_cell, ptap_pins = ptap(layout, (cell_right - rows.left) * DBU, TIE_HEIGHT)
+    ptap_cell, ptap_pins = ptap(layout, (cell_right - rows.left) * DBU, tie_height)
     ptap_trans = db.Trans(rows.left, 0)
     top.insert(db.CellInstArray(ptap_cell.cell_index(), ptap_trans))
     ptap_box = ptap_pins["b"].transformed(ptap_trans)
-    ntap_cell, ntap_pins = ntap(layout, (rows.right - rows.left) * DBU, TIE_HEIGHT)
+    ntap_cell, ntap_pins = ntap(layout, (rows.right - rows.left) * DBU, tie_height)
     ntap_trans = db.Trans(rows.left, ntap_bottom)
     top.insert(db.CellInstArray(ntap_cell.cell_index(), ntap_trans))
     ntap_box = ntap_pins["b"].transformed(ntap_trans)
