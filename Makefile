@@ -10,7 +10,7 @@ BUILD   = build
 # sizes file is $(BUILD)/sizes/<cell>.json.
 REGULATOR_CELLS = error_amp pass_device divider ccomp cload gate_boost ldo
 CELLS           = cgm_bias $(REGULATOR_CELLS) bitcell8t
-LAYOUT_CELLS    = cgm_bias
+LAYOUT_CELLS    = cgm_bias error_amp
 
 SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
@@ -77,6 +77,10 @@ $(BUILD)/samples/.done: $(BUILD)/.setup $(wildcard nahwake/layout/*.py)
 $(BUILD)/gds/cgm_bias.gds: $(BUILD)/sizes/cgm_bias.json $(wildcard nahwake/layout/*.py)
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) -m nahwake.layout.cgm_bias $< $@
+
+$(BUILD)/gds/error_amp.gds: $(BUILD)/sizes/error_amp.json $(wildcard nahwake/layout/*.py)
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) -m nahwake.layout.error_amp $< $@
 
 # The transient model of the load step, the release and the wake, over
 # every corner and the boost's variations; its start-up terms simulate the

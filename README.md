@@ -1,6 +1,6 @@
 # nahwake-sizer
 
-nahwake-sizer is a sizing tool for the supply side of a duty-cycled sensor node on IHP SG13G2. It turns the equations of *Biasing, References and Regulators, part 1* into device sizes from gm/ID tables of the project's own ngspice sweeps, writes xschem schematics and klayout.db layouts, and hands the result to `signoff`. Its proof block is `ldo`, a capless PMOS-pass regulator with its own constant-gm bias, which wakes the rail of a small 8T SRAM. The constant-gm bias `cgm_bias` is drawn and signed off; the regulator (`error_amp`, `pass_device`, `divider`, `ccomp`, `cload`, `gate_boost` and `ldo`) is sized and drawn as hierarchical schematics and measured on them, with no layout yet.
+nahwake-sizer is a sizing tool for the supply side of a duty-cycled sensor node on IHP SG13G2. It turns the equations of *Biasing, References and Regulators, part 1* into device sizes from gm/ID tables of the project's own ngspice sweeps, writes xschem schematics and klayout.db layouts, and hands the result to `signoff`. Its proof block is `ldo`, a capless PMOS-pass regulator with its own constant-gm bias, which wakes the rail of a small 8T SRAM. The constant-gm bias `cgm_bias` and the error amplifier `error_amp` are drawn and signed off. The regulator (`error_amp`, `pass_device`, `divider`, `ccomp`, `cload`, `gate_boost` and `ldo`) is sized and drawn as hierarchical schematics and measured on them, and its other cells have no layout yet.
 
 ## 1. Commands
 
