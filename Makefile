@@ -10,7 +10,7 @@ BUILD   = build
 # sizes file is $(BUILD)/sizes/<cell>.json.
 REGULATOR_CELLS = error_amp pass_device divider ccomp cload gate_boost ldo
 CELLS           = cgm_bias $(REGULATOR_CELLS) bitcell8t
-LAYOUT_CELLS    = cgm_bias gate_boost cload ccomp pass_device divider
+LAYOUT_CELLS    = cgm_bias error_amp gate_boost cload ccomp pass_device divider ldo
 
 SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
@@ -78,6 +78,11 @@ $(BUILD)/samples/.done: $(BUILD)/.setup $(wildcard nahwake/layout/*.py)
 $(BUILD)/gds/%.gds: $(BUILD)/sizes/%.json $(wildcard nahwake/layout/*.py)
 	mkdir -p $(BUILD)/gds
 	$(PYTHON) -m nahwake.layout.$* $< $@
+
+# The regulator is drawn from every subcell, so it reads the whole folder.
+$(BUILD)/gds/ldo.gds: $(REGULATOR_SIZES) $(BUILD)/sizes/cgm_bias.json $(wildcard nahwake/layout/*.py)
+	mkdir -p $(BUILD)/gds
+	$(PYTHON) -m nahwake.layout.ldo $(BUILD)/sizes $@
 
 # The transient model of the load step, the release and the wake, over
 # every corner and the boost's variations; its start-up terms simulate the
