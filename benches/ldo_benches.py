@@ -7,6 +7,7 @@
 import json
 import math
 import os
+import re
 import sys
 from collections import namedtuple
 from pathlib import Path
@@ -132,6 +133,12 @@ BOOST_CURRENT = f"@n.{BOOST_DEVICE}.nsg13_lv_nmos[ids]"
 BOOST_NETS    = {"d": "gate", "g": "xbst_arm", "s": "xbst_pa"}
 PROBED        = {"dc_boost": ("boost_dc_na",), "load_step": ("boost_peak_ua",)}
 PROBE_STEPS   = 200000
+
+# A gmin step of the operating point can find a node of the extracted bias
+# resistor chain singular. ngspice then goes on to the next step, and a
+# point that fails in the end prints its own error, so this line alone is
+# taken as harmless, as signoff takes it in its runs of the other decks.
+SINGULAR_STEP = re.compile(r"^\s*warning:\s+singular matrix:\s+check node \S+\s*$", re.IGNORECASE)
 
 DC_BOOST_CONTROL = """
 .control
@@ -566,7 +573,7 @@ def run_probed(bench, deck_path):
     path = probe_path(Path(netlist).read_text())
     deck = probe_deck(Path(deck_path).read_text(), header, netlist, path)
     run_folder = Path(folder) / "probed"
-    result = spice.simulate(deck, run_folder, PROBE_STEPS)
+    result = spice.simulate(deck, run_folder, PROBE_STEPS, harmless=(SINGULAR_STEP,))
     figures = spice.parse_measures(result.stdout, list(PROBED[bench]), source=str(run_folder))
     if bench in TRANSIENTS:
         figures.update(transient_figures(bench, run_folder))

@@ -72,7 +72,7 @@ def step_limit_lines(text):
     return [line for line in text.splitlines() if STEP_LIMIT.search(line)]
 
 
-def error_lines(text, title=None):
+def error_lines(text, title=None, harmless=()):
     # ngspice echoes the deck's title as "Circuit: title" and above printouts.
     echoes = set()
     if title:
@@ -82,7 +82,7 @@ def error_lines(text, title=None):
     for line in text.splitlines():
         if line.strip().lower() in echoes:
             continue
-        if any(pattern.search(line) for pattern in HARMLESS_PATTERNS):
+        if any(pattern.search(line) for pattern in HARMLESS_PATTERNS + tuple(harmless)):
             continue
         if any(pattern.search(line) for pattern in ERROR_PATTERNS):
             found.append(line.strip())
@@ -196,7 +196,7 @@ class Result:
     stderr: str
 
 
-def simulate(deck_text, folder, steps):
+def simulate(deck_text, folder, steps, harmless=()):
     executable = shutil.which("ngspice")
     if executable is None:
         raise SpiceError("ngspice is not on PATH")
@@ -218,7 +218,7 @@ def simulate(deck_text, folder, steps):
     limited = step_limit_lines(text)
     if limited:
         raise StepLimitError(f"{folder}: run past its step limit of {steps} points: {limited[0].strip()}")
-    errors = error_lines(text, title=deck.splitlines()[0])
+    errors = error_lines(text, title=deck.splitlines()[0], harmless=harmless)
     if errors:
         listing = "\n  ".join(errors[:10])
         raise SpiceError(f"{folder}: ngspice reported {len(errors)} error lines:\n  {listing}")

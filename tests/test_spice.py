@@ -3,6 +3,7 @@
 # ===========================================================================
 
 import math
+import re
 from pathlib import Path
 
 import pytest
@@ -218,3 +219,10 @@ def test_deck_without_control_gets_one():
     text = "title\nv1 in 0 1\nr1 in 0 1k\n.op\n.end\n"
     prepared = spice.prepare_deck(text, 10).splitlines()
     assert prepared[-5:] == [".control", "set num_threads=1", "stop after 11", ".endc", ".end"]
+
+
+def test_harmless_patterns_of_one_run_only_pass_their_own_line():
+    singular = re.compile(r"^\s*warning:\s+singular matrix:\s+check node \S+\s*$", re.IGNORECASE)
+    text = "Warning: singular matrix:  check node x1.net_1\nError: no convergence\n"
+    assert spice.error_lines(text, harmless=(singular,)) == ["Error: no convergence"]
+    assert spice.error_lines(text) == ["Warning: singular matrix:  check node x1.net_1", "Error: no convergence"]
