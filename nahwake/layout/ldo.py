@@ -1,12 +1,12 @@
 # ===========================================================================
 #  ldo.py                 Regulator layout from its subcells
 # ===========================================================================
-# The subcells stand in one row above a routing channel along the bottom
-# edge. Each port joins its net's Metal5 track in the channel through one
-# straight Metal4 wire, so Metal4 runs only vertically and Metal5 only in
-# the channel. cload lies over the cells that have no MIM of their own. The
-# block's pins are the track ends on the left edge, where the pass device
-# stands, so its supply and output paths stay short.
+# The subcells stand in columns of tiers above a routing channel along the
+# bottom edge. Each port joins its net's Metal5 track in the channel through
+# one straight Metal4 wire, so Metal4 runs only vertically and Metal5 only
+# in the channel. cload lies over the first column, whose cells have no MIM
+# of their own. The block's pins are the track ends on the left edge, next
+# to the pass device, so its supply and output paths stay short.
 
 import importlib
 import json
