@@ -16,7 +16,7 @@ SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
 NETLISTS        = $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice)
 
-.PHONY: all setup tables tables-accuracy sizes schematics transient layouts benches sram-cell sram-array sram-rail sram-cost signoff test xschem clean
+.PHONY: all setup tables tables-accuracy sizes schematics transient layouts benches sram-cell sram-array sram-rail sram-cost signoff schematic-rows test xschem clean
 
 all: signoff
 
@@ -130,8 +130,11 @@ sram-cost: $(SRAM)/xschem/sram8t_array.spice
 # signoff replaces the cells' copies in a deck with the netlist under test.
 LDO_BENCHES = dc dc_boost stb stb_retention stb_array stb_retention_array psrr load_step enable mode_change
 
+# The stb_array, stb_retention_array, mode_change and enable decks include
+# the SRAM rail's bench models, so these come with the benches.
 benches: $(BUILD)/benches/bias.sch $(BUILD)/benches/bias.spice \
-         $(foreach bench,$(LDO_BENCHES),$(BUILD)/benches/$(bench).sch $(BUILD)/benches/$(bench).spice)
+         $(foreach bench,$(LDO_BENCHES),$(BUILD)/benches/$(bench).sch $(BUILD)/benches/$(bench).spice) \
+         $(SRAM)/sram_rail_bench.spice $(SRAM)/sram_rail_wake_bench.spice
 
 $(BUILD)/benches/bias.sch: $(BUILD)/sizes/cgm_bias.json benches/bias.py nahwake/xschem.py
 	$(PYTHON) -m benches.bias write $< $@
@@ -158,6 +161,15 @@ xschem: schematics $(BUILD)/benches/bias.sch $(foreach bench,$(LDO_BENCHES),$(BU
 
 signoff: schematics layouts benches $(SRAM)/sram_rail_bench.spice $(SRAM)/sram_rail_wake_bench.spice
 	signoff run signoff/ldo.toml
+
+# The rows on the schematic of ldo, beside signoff's rows on its extracted
+# netlist: every bench at every corner and sample, one bench after another.
+# Not in CI; each bench's table is in build/signoff/ldo.sim.BENCH/spec.
+schematic-rows: schematics benches
+	mkdir -p $(BUILD)/schematic_rows
+	for bench in $(LDO_BENCHES); do \
+	  signoff sim signoff/ldo.toml $$bench --schematic > $(BUILD)/schematic_rows/$$bench.txt || exit 1; \
+	done
 
 # The tests read the tables, the sizes, the generated netlists and the
 # rail's bench model.

@@ -821,7 +821,11 @@ def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
 
 BOOST_FAST = Mos(2.0, 1, 0.5)        # detector diode and mirror, short for speed
 BOOST_SWITCH = Mos(1.0, 1, 0.13)     # the switch that node m drives
-BOOST_ARM = Mos(2.0, 1, 0.2)         # the arm switch in series with it
+BOOST_ARM = Mos(4.0, 1, 0.2)         # the arm switch in series with it
+# The arm switch is 4 um wide, so that with the wiring of the drawn ldo the
+# pull-down still reaches the pass gate fast enough: at 2 um the extracted
+# load_step gave 95.8 mV of undershoot in one sample of 40 at tt_27, 1.08 V.
+# A wider or longer switch MNO instead leaks past 10 nA at ff_85, 1.32 V.
 BOOST_PAIR = Mos(2.0, 1, 1.0)        # arm comparator pair
 
 
