@@ -819,13 +819,18 @@ def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
 # comparator opens the path only while TAP is below VREF plus its built-in
 # offset, so the fall of VOUT after a load release does not fire it.
 
-BOOST_FAST = Mos(2.0, 1, 0.5)        # detector diode and mirror, short for speed
+BOOST_FAST = Mos(3.0, 1, 0.75)       # detector diode and mirror
 BOOST_SWITCH = Mos(1.0, 1, 0.13)     # the switch that node m drives
 BOOST_ARM = Mos(4.0, 1, 0.2)         # the arm switch in series with it
 # The arm switch is 4 um wide, so that with the wiring of the drawn ldo the
 # pull-down still reaches the pass gate fast enough: at 2 um the extracted
 # load_step gave 95.8 mV of undershoot in one sample of 40 at tt_27, 1.08 V.
-# A wider or longer switch MNO instead leaks past 10 nA at ff_85, 1.32 V.
+# A wider switch MNO instead leaks past 10 nA at ff_85, 1.32 V. The detector
+# diode and mirror are 3 um by 0.75 um: at 2 um by 0.5 um their mismatch and
+# the mirror's drain-voltage error left node m up at DC in one sample of 40
+# at tt_27, 1.32 V (24.5 nA in MSA, 36.3 dB of PSRR at 10 kHz) once MSA was
+# 4 um wide. Five sink units instead of four hold node m down but slow the
+# trigger, to 118 mV of undershoot on the extracted ldo.
 BOOST_PAIR = Mos(2.0, 1, 1.0)        # arm comparator pair
 
 
