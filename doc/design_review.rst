@@ -31,15 +31,25 @@ coverage and is marked open.
      - high
      - ``gate_boost`` pulls the pass gate down while VOUT falls, sized with a
        time-domain model at every corner.
-     - Covered on the schematic: the load_step bench runs the undershoot row
-       and its twin undershoot_corners. In ``signoff run signoff/ldo.toml`` on the commit that merged the transient testbenches with the 2 um boost detector
-       the worst corner is 74.0 mV (ss_85, 1.08 V) and the worst sample
-       87.1 mV (tt_27, 1.08 V, sample 11). ``make transient`` runs the
-       tool's time-domain model at every corner with the boost's threshold,
-       response and peak moved 25% each way (83.0 mV at worst, ss_85,
-       1.08 V, threshold +25%), and ``tests/test_transient.py`` holds its
-       undershoot within 30% and its overshoot within 25% of a netlist
-       transient at tt_27 and ss_0.
+     - Covered on the extracted ldo: the load_step bench runs the undershoot
+       row and its twin undershoot_corners on the extracted netlist of the
+       drawn ``ldo``. In ``signoff run signoff/ldo.toml`` on the commit that
+       made gate_boost's detector 3 um by 0.75 um the worst sample is 86.7 mV
+       (tt_27, 1.08 V, sample 3) and the worst corner 83.0 mV (ss_85, 1.08 V).
+       ``make schematic-rows`` on the same commit gives 86.9 mV and 75.0 mV on
+       the schematic. Of the 8.0 mV that extraction adds at ss_85, the
+       extracted ``gate_boost`` alone gives 4.2 mV and all seven extracted
+       subcells 5.2 mV, in runs of that corner's schematic deck with the
+       subcells' extracted netlists put in. The wiring capacitance that
+       extraction finds on gate, tap and VOUT, added alone, gives 0.2 mV, and
+       the rest comes with the top-level wiring. The arm switch is 4 um wide
+       and the detector 3 um by 0.75 um for the drawn block: with a 2 um arm
+       switch and a 2 um by 0.5 um detector the extracted worst sample was
+       95.8 mV. ``make transient`` runs the tool's time-domain model at every
+       corner with the boost's threshold, response and peak moved 25% each way
+       (84.1 mV at worst, ss_85, 1.08 V, threshold +25%), and
+       ``tests/test_transient.py`` holds its undershoot within 30% and its
+       overshoot within 25% of a netlist transient at tt_27 and ss_0.
    * - R2
      - With the SRAM idle the pass device carries about 2 uA, the second pole
        falls below the unity-gain frequency and the margin is near 0 degrees.
@@ -47,34 +57,40 @@ coverage and is marked open.
      - The 90 kOhm divider is the minimum load, and phase_margin also runs at
        no external load.
      - Covered in part: the divider is 90 kOhm of rppd (R1 one 30 kOhm unit,
-       R2 two). On the schematic the stb bench runs phase_margin at 0,
-       10 uA and 1 mA, the project row phase_margin_retention runs at no
-       external load, and the stb_array and stb_retention_array benches run
-       the project rows phase_margin_array and phase_margin_retention_array
-       with the SRAM rail model on VOUT and no external load. The least of
-       them is 54.0 degrees (retention with the array, ff_85, 1.32 V), and
-       the enable bench runs settle and settle_corners with the rail's wake
-       model on VOUT and no external load, 1.24 us at worst over the samples
-       and 1.60 us at worst over the corners (ss_0, 1.08 V), in ``signoff
-       run signoff/ldo.toml`` on the commit that merged the transient
-       testbenches with the 2 um boost detector.
+       R2 two). On the extracted ldo the stb bench runs phase_margin at 0, 10
+       uA and 1 mA, the project row phase_margin_retention runs at no external
+       load, and the stb_array and stb_retention_array benches run the project
+       rows phase_margin_array and phase_margin_retention_array with the SRAM
+       rail model on VOUT and no external load. The least of them is 51.9
+       degrees (retention with the array, ff_85, 1.32 V) in ``signoff run
+       signoff/ldo.toml`` on the commit that made gate_boost's detector 3 um
+       by 0.75 um, against 53.9 degrees on the schematic in ``make
+       schematic-rows`` on the same commit. The enable bench runs settle and
+       settle_corners with the rail's wake model on VOUT and no external load:
+       1.34 us at worst over the samples and 1.78 us at worst over the corners
+       (ss_0, 1.08 V) on the extracted ldo, against 1.24 us and 1.61 us on the
+       schematic.
    * - R3
      - Iq reaches 42 uA to 58 uA at ff_85, 1.32 V and 1 mA once the sense
        branch and corner scaling are counted.
      - high
      - The budget is kept per corner with the sense branch as its own line and
        a sense-to-tail gain of at least 3.
-     - Covered in part: the tool prints the budget per corner and supply
-       end, and ``tests/test_regulator.py`` holds the estimate at ff_85,
-       1.32 V and 1 mA against an operating point of the netlist within 5%
-       (36.0 uA estimated, 37.6 uA simulated, with gate_boost). The dc bench
-       measures the iq row on the schematic.
+     - Covered in part: the tool prints the budget per corner and supply end,
+       and ``tests/test_regulator.py`` holds the estimate at ff_85, 1.32 V and
+       1 mA against an operating point of the netlist within 5% (36.0 uA
+       estimated, 37.6 uA simulated, with gate_boost). The dc bench measures
+       iq on the extracted ldo: 29.0 uA at worst over the samples and 37.2 uA
+       at worst over the corners (ff_85, 1.32 V, 10 uA) in ``signoff run
+       signoff/ldo.toml`` on the commit that made gate_boost's detector 3 um
+       by 0.75 um, against 29.5 uA and 37.4 uA on the schematic in ``make
+       schematic-rows`` on the same commit.
    * - R4
      - Halving Cc costs only 11 to 12 degrees at light load, so cc_half may
        not fail.
      - medium
-     - Cc is kept at the low end of the band where Cc/2 falls below 45 degrees,
-       or the fault is listed as a miss.
+     - Cc is kept at the low end of the band where Cc/2 falls below 45
+       degrees, or the fault is listed as a miss.
      - Covered in part: the tool prints the phase margin with Cc and with
        Cc/2 at every case. Open, step 6: the cc_half fault.
    * - R5
@@ -84,8 +100,17 @@ coverage and is marked open.
      - A smaller divider, the tap node in the loop model, and a feed-forward
        capacitor where needed.
      - Covered in part: the loop model holds the tap node, and the
-       phase_margin row is measured on the schematic. Open, step 5: the
-       predicted poles against the probe's fit over five variants.
+       phase_margin rows are measured on the extracted ldo (57.6 degrees at
+       worst over the corners, ff_85, 1.32 V, no load, in ``signoff run
+       signoff/ldo.toml`` on the commit that made gate_boost's detector 3 um
+       by 0.75 um; 59.8 degrees on the schematic in ``make schematic-rows`` on
+       the same commit). ``python3 -m nahwake.extracted`` reruns the loop
+       model at tt_27, 1.08 V and 10 uA with the wiring that extraction finds
+       (74.5 fF on the gate, 37.4 fF on the tap and 138.5 fF on VOUT, in place
+       of the 20 fF allowance) and predicts 77.85 degrees, against 76.77
+       degrees from the stb bench on the extracted ldo in that run;
+       ``tests/test_extracted.py`` holds the two within 3 degrees. Open, step
+       5: the predicted poles against the probe's fit over five variants.
    * - R6
      - At ss_0, 1.08 V and 1 mA the pass gate can reach only 0.4 V to 0.45 V,
        so 100 um to 120 um gives a margin near 1.
@@ -93,9 +118,11 @@ coverage and is marked open.
      - The pass width is sized with the gate at that level, with a margin of
        1.5 to 2.
      - Covered in part: the pass device is sized with the gate at the
-       amplifier's lowest usable output with a current margin of 1.5, and
-       the vreg row at ss_0, 1.08 V and 1 mA is measured on the schematic.
-       Open, step 6: the pass_quarter fault.
+       amplifier's lowest usable output with a current margin of 1.5, and the
+       vreg row at ss_0, 1.08 V and 1 mA is measured on the extracted ldo
+       (vreg_corners from 0.900 V to 0.903 V in ``signoff run
+       signoff/ldo.toml`` on the commit that made gate_boost's detector 3 um
+       by 0.75 um). Open, step 6: the pass_quarter fault.
    * - R7
      - CI needs about 210 CPU-minutes with the full array in every enable run.
      - high
@@ -147,20 +174,25 @@ coverage and is marked open.
      - high
      - The boost acts only while the divider tap is below VREF, and load_step
        applies the release edge.
-     - Covered on the schematic: load_step applies the 1 mA to 10 uA release
-       in 100 ns and prints release_recover_us, the time until VOUT is back
-       within 2% of its set point and stays there for 1 us. The project rows
-       release_recover and release_recover_corners hold it at 2 us. In
-       ``signoff run signoff/ldo.toml`` on the commit that merged the transient testbenches with the 2 um boost detector the worst figures are 0.63 us over the samples (tt_27,
-       1.32 V, sample 5) and 0.39 us over the corners (ss_85, 1.08 V). The
-       tool's model runs the release at every corner with the arm
-       comparator's lag.
+     - Covered on the extracted ldo: load_step applies the 1 mA to 10 uA
+       release in 100 ns and prints release_recover_us, the time until VOUT is
+       back within 2% of its set point and stays there for 1 us. The project
+       rows release_recover and release_recover_corners hold it at 2 us. In
+       ``signoff run signoff/ldo.toml`` on the commit that made gate_boost's
+       detector 3 um by 0.75 um the worst figures are 0.53 us over the samples
+       (tt_27, 1.32 V, sample 16) and 0.41 us over the corners (ss_0, 1.08 V),
+       and on the schematic, in ``make schematic-rows`` on the same commit,
+       0.61 us (tt_27, 1.32 V, sample 14) and 0.39 us (ss_85, 1.08 V). The
+       recovery ends where a slow tail crosses the band's edge, so the worst
+       sample moves with small changes of the tail: sample 14 gives 0.35 us on
+       the extracted ldo. The tool's model runs the release at every corner
+       with the arm comparator's lag.
    * - R12
      - A rest transconductance of the pull-down adds a capacitance beside Cc
        and masks cc_half.
      - medium
-     - G tau stays below 0.1 Cc, the detector bias is budgeted, and an stb case
-       runs with the boost output opened.
+     - G tau stays below 0.1 Cc, the detector bias is budgeted, and an stb
+       case runs with the boost output opened.
      - Covered in part: ``tests/test_ldo_transient.py`` runs the stb bench
        at no load and 1.08 V at every corner on the netlist and on a copy
        whose MSA drain is cut from the pass gate, and holds the unity-gain
@@ -176,12 +208,19 @@ coverage and is marked open.
      - medium
      - The deadline after EN is 0.5 us, and no_startup has a second entry for
        startup_ramp.
-     - Covered in part: ``make transient`` prints the settle terms per
-       corner (the bias start-up from a transient of the generated cgm_bias,
-       the pre-slew, the slew and the linear settling; 1.38 us at worst,
-       ss_0, 1.08 V), beside the enable bench's settle_corners (1.60 us at
-       worst, ss_0, 1.08 V). Open, step 6: startup rows and both no_startup
-       entries.
+     - Covered in part: ``make transient`` prints the settle terms per corner
+       (the bias start-up from a transient of the generated cgm_bias, the
+       pre-slew, the slew and the linear settling; 1.38 us at worst, ss_0,
+       1.08 V), beside the enable bench's settle_corners (1.78 us at worst on
+       the extracted ldo, ss_0, 1.08 V, in ``signoff run signoff/ldo.toml`` on
+       the commit that made gate_boost's detector 3 um by 0.75 um; 1.61 us on
+       the schematic). Extraction slows the bias start-up: in a run of the
+       ss_0, 1.08 V enable deck that also saved the bias nets, PBIAS came
+       within 5% of its final value 0.67 us after EN on the extracted ldo and
+       0.55 us on the schematic, with 78.8 fF of wiring on PBIAS and 32.5 fF
+       on NBIAS, and the gate's fall and VOUT followed 0.15 us to 0.17 us
+       later than on the schematic. Open, step 6: startup rows and both
+       no_startup entries.
    * - R14
      - A telescopic amplifier cannot open the pass-gate window at ss_0 with
        1 mA and at ff_85 with no external load.
@@ -216,22 +255,34 @@ coverage and is marked open.
      - high
      - psrr_10k budgeted at ss_0 with wcs passives and the real bias, with
        3 dB of predicted margin.
-     - Covered in part: the loop model predicts PSRR at 10 kHz at every
-       corner and load, and Rz lets a smaller Cc raise the unity-gain
-       frequency. The psrr bench measures the row on the schematic.
+     - Covered in part: the loop model predicts PSRR at 10 kHz at every corner
+       and load, and Rz lets a smaller Cc raise the unity-gain frequency. The
+       psrr bench measures the row on the extracted ldo: 41.4 dB at worst over
+       the samples (tt_27, 1.08 V, 1 mA, sample 33) and 40.4 dB over the
+       corners (ss_85, 1.08 V, 1 mA) in ``signoff run signoff/ldo.toml`` on
+       the commit that made gate_boost's detector 3 um by 0.75 um, against
+       42.2 dB and 41.0 dB on the schematic in ``make schematic-rows`` on the
+       same commit.
    * - R17
      - A static boost threshold switches on at DC in some samples.
      - high
      - A trigger through a coupling capacitor, armed by the tap below VREF.
-     - Covered in part: ``gate_boost`` is in the ldo schematic. The
-       dc_boost bench prints the drain current of MSA at the operating point,
-       held below 10 nA by the project rows boost_dc (ss_0, 1 mA, 40 samples)
-       and boost_dc_corners. In ``signoff run signoff/ldo.toml`` on the commit that merged the transient testbenches with the 2 um boost detector the worst sample gives 1.07 nA
-       (ss_0, 1.32 V, sample 5) and the worst corner 7.10 nA (ff_85,
-       1.32 V). The detector diode and mirror are 2 um by 0.5 um, because
-       with 1 um by 0.3 um devices one sample of 40 at tt_27 left the
-       mirror above the sink at DC (20.2 nA in the dc_boost bench, and 25.7 dB
-       of PSRR at 10 kHz).
+     - Covered in part: ``gate_boost`` is in the ldo schematic. The dc_boost
+       bench prints the drain current of MSA at the operating point, held
+       below 10 nA by the project rows boost_dc (ss_0, 1 mA, 40 samples) and
+       boost_dc_corners. On the extracted ldo, in ``signoff run
+       signoff/ldo.toml`` on the commit that made gate_boost's detector 3 um
+       by 0.75 um, the worst sample gives 0.13 nA (ss_0, 1.32 V, sample 17)
+       and the worst corner 6.61 nA (ff_85, 1.32 V), and on the schematic, in
+       ``make schematic-rows`` on the same commit, 0.68 nA and 6.62 nA. The
+       detector diode and mirror are 3 um by 0.75 um. With 1 um by 0.3 um
+       devices one sample of 40 at tt_27 left the mirror above the sink at DC
+       (20.2 nA in the dc_boost bench, and 25.7 dB of PSRR at 10 kHz). With 2
+       um by 0.5 um devices and the 4 um arm switch of the drawn block, sample
+       27 at tt_27 and 1.32 V did so on the extracted ldo (24.5 nA, and 36.3
+       dB of PSRR at 10 kHz). Five sink units in place of four hold node m
+       down but slow the trigger, to 118 mV of undershoot on the extracted
+       ldo.
    * - R18
      - The tail is squeezed in retention at ss_0.
      - low
@@ -249,7 +300,7 @@ coverage and is marked open.
 Two cases were raised by a second reading of the plan and the specification,
 and both hold for the plan as written. S1 concerns a part that is not built
 yet, so it stands in ``signoff/pending`` under its own key. S2 is covered on
-the schematic by four stb benches.
+the extracted ldo by four stb benches.
 
 .. list-table::
    :header-rows: 1
@@ -273,18 +324,20 @@ the schematic by four stb benches.
      - stb runs at VREF 0.6 V and 0.45 V, each with and without the array's
        rail capacitance, each held to 45 degrees, and the tool chooses Cc over
        all four.
-     - Covered on the schematic, see below.
+     - Covered on the extracted ldo, see below.
 
-The four stb cases of S2 run as the project rows below, on the schematic of
-``ldo`` at both supply ends. Each row at every corner has a twin with 40
-samples at tt_27. The array cases load VOUT with the SRAM rail model alone,
-whose rail capacitance is 0.681 pF at the largest (ff_0). The
+The four stb cases of S2 run as the project rows below, on the extracted
+netlist of ``ldo`` at both supply ends. Each row at every corner has a twin
+with 40 samples at tt_27. The array cases load VOUT with the SRAM rail model
+alone, whose rail capacitance is 0.681 pF at the largest (ff_0). The
 schematic-level array gives about 0.67 pF at every corner, against the 2 pF
-that the plan assumed, so the array lowers the worst margin by only 1.3
-degrees. The figures come from ``signoff run signoff/ldo.toml`` on the
-commit that merged the transient testbenches with the 2 um boost detector,
-with Cc at 11 units and Cdet beside CL. Every worst figure at every corner lies
-at ff_85 and 1.32 V, and every worst sample at 1.32 V.
+that the plan assumed, so the array lowers the worst margin by only about 1.3
+degrees. The extracted figures come from ``signoff run signoff/ldo.toml`` on
+the commit that made gate_boost's detector 3 um by 0.75 um, the schematic
+figures from ``make schematic-rows`` on the same commit, with Cc at 11 units
+and Cdet beside CL. Every worst figure at every corner lies at ff_85 and 1.32
+V, and every worst sample at 1.32 V. Extraction lowers each margin by 2.0 to
+2.4 degrees.
 
 .. list-table::
    :header-rows: 1
@@ -294,32 +347,32 @@ at ff_85 and 1.32 V, and every worst sample at 1.32 V.
      - Row at every corner
      - VREF (V)
      - Load on VOUT
-     - Worst corner (deg)
-     - Worst sample (deg)
+     - Worst corner, extracted (schematic) (deg)
+     - Worst sample, extracted (schematic) (deg)
    * - stb
      - phase_margin_corners
      - 0.6
      - 0, 10 uA, 1 mA
-     - 59.9
-     - 62.5
+     - 57.6 (59.8)
+     - 60.3 (62.7)
    * - stb_retention
      - phase_margin_retention_corners
      - 0.45
      - none
-     - 55.3
-     - 57.4
+     - 53.1 (55.2)
+     - 55.3 (57.5)
    * - stb_array
      - phase_margin_array_corners
      - 0.6
      - array
-     - 58.6
-     - 61.2
+     - 56.3 (58.4)
+     - 59.0 (61.4)
    * - stb_retention_array
      - phase_margin_retention_array_corners
      - 0.45
      - array
-     - 54.0
-     - 56.1
+     - 51.9 (53.9)
+     - 54.0 (56.2)
 
 The sizing tool chose Cc over all four cases at every corner and supply end
 as 11 units of 0.152 pF (1.67 pF), with 50.4 degrees predicted at its worst
