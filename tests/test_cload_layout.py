@@ -14,7 +14,6 @@ from nahwake.layout import cload
 from nahwake.layout.draw import METALS
 from nahwake.layout.layers import (METAL4, METAL5, MIM, TOPMETAL1, VIA1, VIA2,
                                    VIA3, VIA4, layer, um)
-from nahwake.layout.mim_array import read_sizes
 from nahwake.layout.rows import new_layout
 
 SIZES = Path(__file__).parent / "cases" / "cload_sizes.json"
@@ -200,9 +199,10 @@ def test_missing_sizes_fail(sizes):
 
 
 def test_sizes_file_missing_or_not_json_fails(tmp_path):
+    out = str(tmp_path / "cload.gds")
     with pytest.raises(ValueError):
-        read_sizes(tmp_path / "absent.json")
+        cload.main(["cload", str(tmp_path / "absent.json"), out])
     path = tmp_path / "cload.json"
     path.write_text('{"ports": [')
     with pytest.raises(ValueError):
-        read_sizes(path)
+        cload.main(["cload", str(path), out])

@@ -183,12 +183,13 @@ def test_command_line(tmp_path, capsys):
 def test_missing_sizes_fail(tmp_path):
     with pytest.raises(ValueError):
         error_amp.draw(rows.new_layout(), None)
+    out = str(tmp_path / "error_amp.gds")
     with pytest.raises(ValueError):
-        error_amp.read_sizes(tmp_path / "absent.json")
+        error_amp.main(["error_amp", str(tmp_path / "absent.json"), out])
     path = tmp_path / "error_amp.json"
     path.write_text('{"cell": "error_amp", "ports": [')
     with pytest.raises(ValueError):
-        error_amp.read_sizes(path)
+        error_amp.main(["error_amp", str(path), out])
 
 
 def entry(data, name):

@@ -172,12 +172,13 @@ def test_missing_sizes_fail(sizes):
 
 
 def test_unreadable_sizes_file_fails(tmp_path):
+    out = str(tmp_path / "gate_boost.gds")
     with pytest.raises(ValueError):
-        boost.read_sizes(tmp_path / "absent.json")
+        boost.main(["gate_boost", str(tmp_path / "absent.json"), out])
     broken = tmp_path / "broken.json"
     broken.write_text('{"ports": [')
     with pytest.raises(ValueError):
-        boost.read_sizes(broken)
+        boost.main(["gate_boost", str(broken), out])
 
 
 def test_second_draw_into_one_layout_fails():

@@ -172,7 +172,7 @@ def write(tmp_path, data):
 
 
 def test_cgm_bias_draws_every_device_and_port(tmp_path):
-    ports, devices = bias.load_sizes(SIZES)
+    ports, devices = rows.load_sizes(SIZES)
     layout = bias.cgm_bias(ports, devices)
     top = layout.top_cell()
     assert top.name == "cgm_bias"
@@ -190,7 +190,7 @@ def test_cgm_bias_draws_every_device_and_port(tmp_path):
 
 
 def test_cgm_bias_rows_are_common_centroid():
-    ports, devices = bias.load_sizes(SIZES)
+    ports, devices = rows.load_sizes(SIZES)
     nmos_row = [device.name for device, gap in rows.row_order([d for d in devices if d.kind == "nmos"])]
     pmos_row = [device.name for device, gap in rows.row_order([d for d in devices if d.kind == "pmos"])]
     assert nmos_row[:7] == ["MD1", "M15A", "M15B", "M13", "M15C", "M15D", "MD2"]
@@ -198,7 +198,7 @@ def test_cgm_bias_rows_are_common_centroid():
 
 
 def test_centroid_order_is_independent_of_listing_order():
-    ports, devices = bias.load_sizes(SIZES)
+    ports, devices = rows.load_sizes(SIZES)
     core = [device for device in devices if device.role == "core"]
     forward = [device.name for device in rows.centroid_order(core)]
     backward = [device.name for device in rows.centroid_order(core[::-1])]
@@ -207,7 +207,7 @@ def test_centroid_order_is_independent_of_listing_order():
 
 
 def test_chain_starts_off_supply_in_both_listing_orders():
-    ports, devices = bias.load_sizes(SIZES)
+    ports, devices = rows.load_sizes(SIZES)
     series = [device for device in devices if device.role == "rb"]
     for listing in (series, series[::-1]):
         chain = rows.resistor_chain(listing)
@@ -217,7 +217,7 @@ def test_chain_starts_off_supply_in_both_listing_orders():
 
 
 def test_chain_with_a_gap_or_branch_fails():
-    ports, devices = bias.load_sizes(SIZES)
+    ports, devices = rows.load_sizes(SIZES)
     series = [device for device in devices if device.role == "rb"]
     with pytest.raises(ValueError):
         rows.resistor_chain(series[:2] + series[3:])
@@ -270,16 +270,26 @@ def garbled(change):
 ])
 def test_garbled_sizes_fail(tmp_path, change):
     with pytest.raises(ValueError):
-        bias.load_sizes(write(tmp_path, garbled(change)))
+        rows.load_sizes(write(tmp_path, garbled(change)))
 
 
 def test_sizes_not_json_or_missing_fail(tmp_path):
     path = tmp_path / "sizes.json"
     path.write_text('{"ports": [')
     with pytest.raises(ValueError):
-        bias.load_sizes(path)
-    with pytest.raises(OSError):
-        bias.load_sizes(tmp_path / "absent.json")
+        rows.load_sizes(path)
+    with pytest.raises(ValueError, match="cannot be read"):
+        rows.load_sizes(tmp_path / "absent.json")
+
+
+def test_cell_command_line_writes_the_cell(tmp_path):
+    out = tmp_path / "cgm_bias.gds"
+    assert bias.main(["cgm_bias", str(SIZES), str(out)]) == 0
+    layout = db.Layout()
+    layout.read(str(out))
+    assert layout.top_cell().name == "cgm_bias"
+    assert bias.main(["cgm_bias"]) == 2
+    assert bias.main(["cgm_bias", str(SIZES), str(out), "extra"]) == 2
 
 
 @pytest.mark.parametrize("name, pin, net", [
@@ -292,7 +302,7 @@ def test_wrong_bodies_and_dummies_fail(tmp_path, name, pin, net):
     for device in data["devices"]:
         if device["name"] == name:
             device["pins"][pin] = net
-    ports, devices = bias.load_sizes(write(tmp_path, data))
+    ports, devices = rows.load_sizes(write(tmp_path, data))
     with pytest.raises(ValueError):
         bias.cgm_bias(ports, devices)
 
@@ -303,7 +313,7 @@ def test_chain_ending_right_off_supply_fails(tmp_path):
     for device in data["devices"]:
         if device["name"] == "RB5":
             device["pins"]["2"] = "TAIL"
-    ports, devices = bias.load_sizes(write(tmp_path, data))
+    ports, devices = rows.load_sizes(write(tmp_path, data))
     with pytest.raises(ValueError):
         bias.cgm_bias(ports, devices)
 
@@ -314,6 +324,6 @@ def test_odd_chain_ending_on_vss_draws(tmp_path):
     for device in data["devices"]:
         if device["name"] == "RB5":
             device["pins"]["2"] = "VSS"
-    ports, devices = bias.load_sizes(write(tmp_path, data))
+    ports, devices = rows.load_sizes(write(tmp_path, data))
     layout = bias.cgm_bias(ports, devices)
     assert off_grid(layout.top_cell()) == []

@@ -11,11 +11,11 @@ import sys
 
 import klayout.db as db
 
-from nahwake.layout.draw import VIA_PAD, Drawn, floor_grid, port, rect, stack, via
+from nahwake.layout.draw import VIA_PAD, Drawn, floor_grid, label_ports, rect, stack, via
 from nahwake.layout.layers import DBU, METAL1, METAL2, METAL3, METAL5, TOPMETAL1, um
-from nahwake.layout.mim_array import checked_columns, mim_array, parse_caps, read_sizes
+from nahwake.layout.mim_array import checked_columns, mim_array, parse_caps
 from nahwake.layout.ptap import ptap
-from nahwake.layout.rows import clear_pieces, new_layout, write_cell
+from nahwake.layout.rows import cell_main, clear_pieces
 from nahwake.layout.rppd import pitch, rppd, rppd_dummy
 
 PORTS = ("PLUS", "MINUS", "VSS")
@@ -125,20 +125,13 @@ def draw(layout, sizes, labels=True, columns=None):
     pins = {"PLUS": [(6, plus)], "MINUS": [(3, minus)],
             "VSS": [(1, piece) for piece in clear_pieces(top, 1, tie)]}
     if labels:
-        for name, places in pins.items():
-            level, box = places[0]
-            port(top, level, box, name)
+        label_ports(top, pins)
     return Drawn(top, pins)
 
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m nahwake.layout.ccomp SIZES.json OUT.gds", file=sys.stderr)
-        return 2
-    layout = new_layout()
-    print(write_cell(draw(layout, read_sizes(argv[1])), argv[2]))
-    return 0
+    return cell_main("ccomp", draw, argv)
 
 
 if __name__ == "__main__":

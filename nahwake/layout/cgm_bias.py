@@ -6,8 +6,7 @@
 
 import sys
 
-from nahwake.layout.rows import (draw_rows, load_sizes, new_layout,
-                                 parse_sizes, write_cell)
+from nahwake.layout.rows import cell_main, draw_rows, new_layout, parse_sizes
 
 
 def draw(layout, sizes, labels=True):
@@ -24,13 +23,7 @@ def cgm_bias(ports, devices, name="cgm_bias"):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m nahwake.layout.cgm_bias SIZES.json OUT.gds", file=sys.stderr)
-        return 2
-    ports, devices = load_sizes(argv[1])
-    layout = new_layout()
-    print(write_cell(draw_rows(layout, ports, devices, "cgm_bias"), argv[2]))
-    return 0
+    return cell_main("cgm_bias", draw, argv)
 
 
 if __name__ == "__main__":

@@ -8,10 +8,10 @@
 
 import sys
 
-from nahwake.layout.draw import Drawn, port, rect
+from nahwake.layout.draw import Drawn, label_ports, rect
 from nahwake.layout.layers import METAL5, TOPMETAL1, um
-from nahwake.layout.mim_array import checked_columns, mim_array, parse_caps, read_sizes
-from nahwake.layout.rows import new_layout, write_cell
+from nahwake.layout.mim_array import checked_columns, mim_array, parse_caps
+from nahwake.layout.rows import cell_main
 
 PORTS = ("PLUS", "MINUS")
 
@@ -56,19 +56,12 @@ def draw(layout, sizes, labels=True, columns=None):
 
     pins = {"PLUS": plus, "MINUS": minus}
     if labels:
-        for name, places in pins.items():
-            level, box = places[0]
-            port(top, level, box, name)
+        label_ports(top, pins)
     return Drawn(top, pins)
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m nahwake.layout.cload SIZES.json OUT.gds", file=sys.stderr)
-        return 2
-    layout = new_layout()
-    print(write_cell(draw(layout, read_sizes(argv[1])), argv[2]))
-    return 0
+    return cell_main("cload", draw, argv)
 
 
 if __name__ == "__main__":

@@ -14,10 +14,9 @@ import klayout.db as db
 from nahwake.layout.draw import Drawn, floor_grid, port, rect, via
 from nahwake.layout.layers import DBU, METAL1, um
 from nahwake.layout.ptap import ptap
-from nahwake.layout.rows import (TIE_GAP, TIE_HEIGHT, check_bodies,
-                                 clear_pieces, load_sizes, metal2_line,
-                                 new_layout, parse_sizes, resistor_chain,
-                                 resistor_units, vss_rail, write_cell)
+from nahwake.layout.rows import (TIE_GAP, TIE_HEIGHT, cell_main, check_bodies,
+                                 clear_pieces, metal2_line, parse_sizes,
+                                 resistor_chain, resistor_units, vss_rail)
 
 SUPPLY = "VSS"
 ROLES  = ("divider", "dummy")
@@ -109,13 +108,7 @@ def draw(layout, sizes, labels=True):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m nahwake.layout.divider SIZES.json OUT.gds", file=sys.stderr)
-        return 2
-    ports, devices = load_sizes(argv[1], supplies=(SUPPLY,))
-    layout = new_layout()
-    print(write_cell(divider(layout, ports, devices), argv[2]))
-    return 0
+    return cell_main("divider", draw, argv)
 
 
 if __name__ == "__main__":

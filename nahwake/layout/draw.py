@@ -156,6 +156,13 @@ def stack(cell, low, high, x, y):
 # ---------------------------------------------------------------------------
 #  Labels
 # ---------------------------------------------------------------------------
+def label_ports(cell, pins, names=None):
+    """A port on the first place of each named pin, every pin by default."""
+    for name in pins if names is None else names:
+        level, box = pins[name][0]
+        port(cell, level, box, name)
+
+
 def port(cell, level, box, name):
     """A port on Metal(level), TopMetal1 being level 6: pin shape over the
     metal and a text label at its centre on the pin and text layers."""

@@ -5,11 +5,10 @@
 # between two dummies, and the NMOS mirror and the PMOS sources are
 # interdigitated, as their sizes file groups them.
 
-import json
 import sys
 
 from nahwake.layout.draw import Drawn, port
-from nahwake.layout.rows import draw_rows, new_layout, parse_sizes, write_cell
+from nahwake.layout.rows import cell_main, draw_rows, parse_sizes
 
 NAME       = "error_amp"
 TIE_HEIGHT = 0.6    # tie strips, which are the VDD and VSS pins
@@ -29,23 +28,8 @@ def draw(layout, sizes, labels=True):
     return Drawn(drawn.cell, drawn.pins)
 
 
-def read_sizes(path):
-    """The parsed sizes file; a missing or unreadable one is refused with
-    ValueError."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            return json.load(handle)
-    except (OSError, json.JSONDecodeError) as error:
-        raise ValueError(f"{path}: no readable sizes file ({error})") from None
-
-
 def main(argv):
-    if len(argv) != 3:
-        print(f"usage: python3 -m nahwake.layout.{NAME} SIZES.json OUT.gds", file=sys.stderr)
-        return 2
-    layout = new_layout()
-    print(write_cell(draw(layout, read_sizes(argv[1])), argv[2]))
-    return 0
+    return cell_main("error_amp", draw, argv)
 
 
 if __name__ == "__main__":

@@ -8,19 +8,16 @@
 # metals. The detector node climbs from the left end of its Metal3 track
 # to a TopMetal1 tab, so its Metal4 stays at the left edge of the cell.
 
-import json
 import math
 import sys
 
 import klayout.db as db
 
-from nahwake.layout.cmim import (M5_OVER_MIM, TM1_OVER_VIA, TM1_WIDTH_MIN,
-                                 cmim)
+from nahwake.layout.cmim import M5_OVER_MIM, TM1_OVER_VIA, TM1_WIDTH_MIN, cmim
 from nahwake.layout.cmim import VIA_SIZE as TOPVIA_SIZE
-from nahwake.layout.draw import Drawn, floor_grid, port, rect, stack
+from nahwake.layout.draw import Drawn, floor_grid, label_ports, rect, stack
 from nahwake.layout.layers import METAL5, TOPMETAL1, TOPVIA1, um
-from nahwake.layout.rows import (HALF_PAD, draw_rows, new_layout,
-                                 parse_sizes, write_cell)
+from nahwake.layout.rows import HALF_PAD, cell_main, draw_rows, parse_sizes
 
 NAME = "gate_boost"
 
@@ -39,18 +36,6 @@ CAP_KIND = "cap_cmim"
 # ---------------------------------------------------------------------------
 #  Sizes file
 # ---------------------------------------------------------------------------
-def read_sizes(path):
-    """The parsed sizes file; a missing or unreadable one is refused with
-    ValueError."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            return json.load(handle)
-    except OSError as error:
-        raise ValueError(f"{path}: cannot be read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not JSON ({error})") from None
-
-
 def parse_caps(sizes, path):
     """The MIM units as (names, w, l, plus net, minus net). Every unit must
     have the same size and the same two nets."""
@@ -177,19 +162,12 @@ def draw(layout, sizes, labels=True):
               (5, db.Box(plate.left, plate.top - strip, plate.right, plate.top))]
     pins = {net: strips if net == minus else rows.pins[net] for net in ports}
     if labels:
-        for net in ports:
-            level, box = pins[net][0]
-            port(top, level, box, net)
+        label_ports(top, pins, ports)
     return Drawn(top, pins)
 
 
 def main(argv):
-    if len(argv) != 3:
-        print(f"usage: python3 -m nahwake.layout.{NAME} SIZES.json OUT.gds", file=sys.stderr)
-        return 2
-    layout = new_layout()
-    print(write_cell(draw(layout, read_sizes(argv[1])), argv[2]))
-    return 0
+    return cell_main("gate_boost", draw, argv)
 
 
 if __name__ == "__main__":

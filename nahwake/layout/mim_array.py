@@ -5,7 +5,6 @@
 # left-aligned, MIM.b apart. Every Metal5 plate is joined into one bottom
 # plate and every TopMetal1 plate into one top plate.
 
-import json
 import math
 from typing import NamedTuple
 
@@ -38,18 +37,6 @@ class MimArray(NamedTuple):
 # ---------------------------------------------------------------------------
 #  Sizes file
 # ---------------------------------------------------------------------------
-def read_sizes(path):
-    """The parsed sizes file at path; a missing or unreadable one is
-    refused with ValueError."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            return json.load(handle)
-    except OSError as error:
-        raise ValueError(f"{path}: cannot be read ({error.strerror})") from None
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not JSON ({error})") from None
-
-
 def parse_caps(sizes, cell, ports):
     """The cap_cmim units of a parsed sizes file and its other device
     entries. The ports must be exactly those given, and the units of one

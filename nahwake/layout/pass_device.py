@@ -16,9 +16,8 @@ from nahwake.layout.draw import VIA_PAD, VIA_SIZE, Drawn, floor_grid, port, rect
 from nahwake.layout.layers import ACTIV, DBU, METAL1, METAL2, NWELL, PSD, VIA1, layer, um
 from nahwake.layout.ntap import ntap
 from nahwake.layout.pmos import pmos
-from nahwake.layout.rows import (TIE_HEIGHT, check_bodies, clear_pieces,
-                                 load_sizes, metal2_line, new_layout,
-                                 parse_sizes, write_cell)
+from nahwake.layout.rows import (TIE_HEIGHT, cell_main, check_bodies,
+                                 clear_pieces, metal2_line, parse_sizes)
 
 # ---------------------------------------------------------------------------
 #  Floorplan and rules (um)
@@ -173,13 +172,7 @@ def draw(layout, sizes, labels=True):
 
 
 def main(argv):
-    if len(argv) != 3:
-        print("usage: python3 -m nahwake.layout.pass_device SIZES.json OUT.gds", file=sys.stderr)
-        return 2
-    ports, devices = load_sizes(argv[1], supplies=(SUPPLY,))
-    layout = new_layout()
-    print(write_cell(pass_device(layout, ports, devices), argv[2]))
-    return 0
+    return cell_main("pass_device", draw, argv)
 
 
 if __name__ == "__main__":

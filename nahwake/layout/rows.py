@@ -9,6 +9,7 @@
 
 import json
 import re
+import sys
 from collections import Counter
 from dataclasses import dataclass
 from graphlib import CycleError, TopologicalSorter
@@ -71,15 +72,22 @@ class Device:
     pattern: str = ""
 
 
+def read_sizes(path):
+    """The parsed sizes file at path; a missing or unreadable one is
+    refused with ValueError."""
+    try:
+        with open(path, encoding="utf-8") as handle:
+            return json.load(handle)
+    except OSError as error:
+        raise ValueError(f"{path}: cannot be read ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise ValueError(f"{path}: not JSON ({error})") from None
+
+
 def load_sizes(path, supplies=SUPPLIES):
     """Devices and ports of the cell from a sizes JSON file. Anything
     missing or of the wrong type is refused with ValueError."""
-    try:
-        with open(path, encoding="utf-8") as handle:
-            data = json.load(handle)
-    except json.JSONDecodeError as error:
-        raise ValueError(f"{path}: not JSON ({error})") from None
-    return parse_sizes(data, path, supplies=supplies)
+    return parse_sizes(read_sizes(path), path, supplies=supplies)
 
 
 def parse_sizes(data, path="sizes", kinds=("nmos", "pmos", "rppd"), supplies=SUPPLIES):
@@ -698,3 +706,15 @@ def write_cell(drawn, path):
     drawn.cell.write(path)
     box = drawn.cell.dbbox()
     return f"{drawn.cell.name} {box.width():.2f} x {box.height():.2f} um, {box.area():.1f} um2"
+
+
+def cell_main(name, draw, argv):
+    """Command line of a cell drawn by draw(layout, sizes) from its sizes
+    file: python3 -m nahwake.layout.NAME SIZES.json OUT.gds."""
+    if len(argv) != 3:
+        print(f"usage: python3 -m nahwake.layout.{name} SIZES.json OUT.gds", file=sys.stderr)
+        return 2
+    # The layout owns the cell, so it must outlive the write.
+    layout = new_layout()
+    print(write_cell(draw(layout, read_sizes(argv[1])), argv[2]))
+    return 0
