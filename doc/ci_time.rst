@@ -11,72 +11,74 @@ CI time
 
 ``.ci/run`` prints the wall time of each part as it ends. The table below
 gives those times from two runs of ``bash .ci/run`` on fresh clones of the
-commit that took the figures of the 2 um boost detector into
-``signoff/pending``, with an empty HOME, held with ``taskset`` to 6 cores
-and to the other 2 cores of this machine and run at the same time, so that
-``nproc`` and so the job count give 6 and 2. The Python packages were
-already installed.
+commit whose ldo.toml note gives the two solvers' times in the order it
+names them, with an empty HOME, each run alone on this machine: one on all
+8 cores, one held with ``taskset`` to 2 cores, so that ``nproc`` and so the
+job count give 2. The Python packages were already installed.
 
 .. list-table::
    :header-rows: 1
    :widths: 20 12 12 56
 
    * - Part
-     - 6 cores (s)
+     - 8 cores (s)
      - 2 cores (s)
      - Contents
    * - set-up
-     - 1
-     - 1
+     - 2
+     - 6
      - ``make setup``: pip install of ``requirements.txt``
    * - tables
-     - 30
-     - 57
+     - 23
+     - 52
      - 70 ngspice sweeps of 40 devices each (5 finger widths, 8 lengths)
    * - sram-rail
-     - 55
-     - 115
+     - 57
+     - 129
      - ten transients and ac runs of the 16x16 array, and the two bench models
    * - sizes
-     - 30
-     - 33
+     - 25
+     - 20
      - bias and regulator sizing: the window, the loop cases and short operating points
    * - schematics
-     - 1
      - 0
-     - xschem writes and netlists the nine cells
+     - 0
+     - xschem writes and netlists the cells
    * - transient
-     - 60
-     - 155
+     - 34
+     - 88
      - the transient model at every corner with the boost's six variations, and the bias start-up runs
    * - layouts
-     - 1
-     - 1
-     - ``cgm_bias`` and the six primitive samples
+     - 3
+     - 4
+     - ``ldo``, its seven subcells, ``cgm_bias`` and the primitive samples
    * - benches
      - 3
      - 4
      - the testbench schematics and their netlists
    * - tests
-     - 105
-     - 119
-     - ``make test``: 575 pytest cases, of which the enable bench with the full array takes about 50 s
+     - 123
+     - 108
+     - ``make test``: about 750 pytest cases, of which the enable bench with the full array takes about 50 s
    * - signoff
-     - 281
-     - 683
-     - drc, lvs and pex of seven cells, and twelve testbenches on the ldo schematic over the corners and 40 samples
+     - 474
+     - 1380
+     - drc, lvs and pex of ``ldo``, its subcells, ``cgm_bias`` and the primitive samples, and every testbench on the extracted ldo over the corners and 40 samples
    * - total
-     - 567
-     - 1168
+     - 744
+     - 1791
      -
 
-The 2-core run took 19.5 minutes, within the 60-minute limit. The table
-build is held to one ngspice run per device, corner and VSB, 70 in all,
-because every finger width and length sits on the nodes of one sweep. Its
-ngspice CPU time, which ``python3 -m nahwake.tables`` prints as
-``ngspice_cpu_s``, was 90.5 s in the 2-core run and 89.8 s in the 6-core
-run, against a budget of 2 minutes. Before the finger widths were added the
-70 sweeps held 7 devices each and took 61 s to 83 s.
+The 2-core run took 29.9 minutes and the 8-core run 12.4 minutes, within
+the 60-minute limit. The table build is held to one ngspice
+run per device, corner and VSB, 70 in all, because every finger width and
+length sits on the nodes of one sweep. Its ngspice CPU time, which
+``python3 -m nahwake.tables`` prints as ``ngspice_cpu_s``, was 82.0 s in
+the 2-core run and 88.7 s in the 8-core run, against a budget of 2
+minutes. A run of ``python3 -m nahwake.tables --jobs 8`` alone on the
+machine after the 2-core run took 87.5 s. An earlier 8-core CI run, on the
+commit that gave the review table the extracted rows, gave 128.4 s; none of
+the three runs here repeated it, and its cause was not found.
 
 One transistor-level transient of the whole 16x16 ``sram8t_array`` over
 3 us took 70.7 s of ngspice CPU time (72.2 s of wall time) on one core, at
@@ -90,8 +92,10 @@ model itself (``make sram-rail``, ten array runs and one cell point) took
 =======================
 
 The plan estimates about 90 CPU-minutes for a whole CI run once every bench
-is built. The 2-core run above took about 39 CPU-minutes. The table below
-sets the parts built so far beside their estimate.
+is built. The 2-core run above kept both cores for 29.9 minutes, so
+it used at most 60 CPU-minutes. The table below sets the parts built
+so far beside their estimate; the figures of the 2-core run are its wall
+time on both cores.
 
 .. list-table::
    :header-rows: 1
@@ -102,22 +106,29 @@ sets the parts built so far beside their estimate.
      - Measured so far
    * - dc, psrr, stb, load_step, enable (with the rail model)
      - 16
-     - about 23 CPU-min of the signoff part on 2 cores, with the drc, lvs
-       and pex of the cells and the retention, array, mode_change and
-       dc_boost cases
+     - 43.6 CPU-min of bench runs on the extracted ldo in the 2-core run
+       (section 4), with the retention, array, mode_change and dc_boost
+       cases
    * - enable with the full array at tt_27, once
      - 2
      - about 1 CPU-min, in ``make test``
    * - SRAM rail model and the transient model (no line of the plan)
      - 0
-     - about 9 CPU-min
+     - at most 7 CPU-min
    * - gm/ID tables, pytest, prediction study
      - 10
-     - about 5 CPU-min for tables, sizes and pytest, with no prediction
-       study yet
+     - at most 6 CPU-min for tables, sizes and pytest, with no
+       prediction study yet
    * - startup, readback, faults, layouts of ldo
      - 62
-     - none built yet
+     - about 1 CPU-min for the layouts and the drc, lvs and pex of every
+       cell; no startup, readback or fault bench yet
+
+The bench runs on the extracted ldo cost about 2.7 times the plan's 16
+CPU-minutes, because every run carries about 2300 parasitic resistors and
+capacitors and the four stb benches alone make 540 runs. The 2-core run
+still ends within 60 minutes, with about 30 minutes left for the startup
+and readback benches and the faults.
 
 3. Transient benches
 ====================
@@ -127,4 +138,82 @@ the transient benches' rows in ``signoff/pending``, took about 22
 CPU-minutes, counted from the time stamps of each run folder. The transient
 benches made up 8.5 CPU-minutes of them: load_step 5.0 (90 runs), enable 3.0
 (90 runs) and mode_change 0.5 (10 runs), post scripts included. Every
-transient step is at most 2 ns.
+transient step is at most 2 ns. These figures are from the ldo schematic,
+before the layout; section 4 gives them on the extracted ldo.
+
+4. Extracted benches
+====================
+
+Since ``ldo`` is laid out, ``signoff run`` measures every bench on its
+extracted netlist: 185 devices, 1069 resistors and 1247 capacitors. The
+table gives the CPU-minutes of the bench runs in the two CI runs of
+section 1, counted from the time stamps of each run folder (from its deck
+to its post script's log), post scripts included. Each ngspice run uses one
+thread.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18
+
+   * - Bench
+     - Runs
+     - 2 cores (CPU-min)
+     - 8 cores (CPU-min)
+   * - dc
+     - 181
+     - 2.1
+     - 2.8
+   * - dc_boost
+     - 90
+     - 1.9
+     - 2.2
+   * - stb
+     - 270
+     - 8.6
+     - 11.4
+   * - stb_retention
+     - 90
+     - 2.9
+     - 3.9
+   * - stb_array
+     - 90
+     - 3.3
+     - 3.8
+   * - stb_retention_array
+     - 90
+     - 2.7
+     - 3.7
+   * - psrr
+     - 180
+     - 2.6
+     - 3.8
+   * - load_step
+     - 90
+     - 12.2
+     - 17.8
+   * - enable
+     - 90
+     - 6.1
+     - 9.1
+   * - mode_change
+     - 10
+     - 1.2
+     - 1.4
+   * - bias
+     - 5
+     - 0.0
+     - 0.1
+   * - total
+     - 1186
+     - 43.6
+     - 60.0
+
+The bench runs took 22.9 minutes of wall time on 2 cores and 7.9
+minutes on 8. On 8 cores each run takes about 38% longer than on 2, the
+same runs with the same figures to the last digit, so the runs share more
+than the cores; the table build grows by only 8%
+(section 1). The load_step bench is the dearest: its 90 runs on the
+extracted netlist cost more than twice the 5.0 CPU-minutes they took on
+the schematic (section 3). ``make schematic-rows``, which runs every bench
+on the ldo schematic beside them and is not part of CI, took 4.4 minutes
+on 8 cores on the commit that made gate_boost's detector 3 um by 0.75 um.
