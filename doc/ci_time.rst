@@ -217,3 +217,9 @@ extracted netlist cost more than twice the 5.0 CPU-minutes they took on
 the schematic (section 3). ``make schematic-rows``, which runs every bench
 on the ldo schematic beside them and is not part of CI, took 4.4 minutes
 on 8 cores on the commit that made gate_boost's detector 3 um by 0.75 um.
+
+Since the runs of section 1, the dc_boost bench also runs boost_dc_typical
+(tt_27, 10 uA and 1 mA, 40 samples) and boost_dc_corners at 10 uA: 260
+runs in place of 90. ``signoff sim signoff/ldo.toml dc_boost`` on the
+extracted ldo, held with ``taskset`` to 2 cores while an 8-core CI run
+shared the machine, took 3.5 minutes of wall time for the 260 runs.
