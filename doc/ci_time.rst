@@ -219,7 +219,17 @@ on the ldo schematic beside them and is not part of CI, took 4.4 minutes
 on 8 cores on the commit that made gate_boost's detector 3 um by 0.75 um.
 
 Since the runs of section 1, the dc_boost bench also runs boost_dc_typical
-(tt_27, 10 uA and 1 mA, 40 samples) and boost_dc_corners at 10 uA: 260
-runs in place of 90. ``signoff sim signoff/ldo.toml dc_boost`` on the
-extracted ldo, held with ``taskset`` to 2 cores while an 8-core CI run
-shared the machine, took 3.5 minutes of wall time for the 260 runs.
+(tt_27, 10 uA and 1 mA, 40 samples), boost_dc_hot (the same at ff_85) and
+boost_dc_corners at 10 uA: 420 runs in place of 90. ``signoff sim
+signoff/ldo.toml dc_boost`` on the extracted ldo, held with ``taskset`` to
+2 cores while an 8-core CI run shared the machine, took 3.5 minutes of wall
+time for the 260 runs without boost_dc_hot.
+
+The wall time of one run moves with the load on this machine's host. An
+8-core CI run on the commit that added boost_dc_typical took 1159 s, and
+its signoff part 889 s, about twice the 474 s of section 1 for 170 more
+runs: every bench took about twice its CPU time of section 1 (stb 24.5
+CPU-minutes, load_step 29.3), with nothing else of this project running
+beside it but a 2-minute run of the dc_boost bench at ff_85 on 2 cores and
+a few single ngspice runs. A 2-core run at that pace would come close to
+the 60-minute limit.
