@@ -225,11 +225,11 @@ signoff/ldo.toml dc_boost`` on the extracted ldo, held with ``taskset`` to
 2 cores while an 8-core CI run shared the machine, took 3.5 minutes of wall
 time for the 260 runs without boost_dc_hot.
 
-The wall time of one run moves with the load on this machine's host. An
-8-core CI run on the commit that added boost_dc_typical took 1159 s, and
-its signoff part 889 s, about twice the 474 s of section 1 for 170 more
-runs: every bench took about twice its CPU time of section 1 (stb 24.5
-CPU-minutes, load_step 29.3), with nothing else of this project running
-beside it but a 2-minute run of the dc_boost bench at ff_85 on 2 cores and
-a few single ngspice runs. A 2-core run at that pace would come close to
-the 60-minute limit.
+The time of the same runs varies between CI runs on this machine, and the
+cause was not found. An 8-core CI run on the commit that added
+boost_dc_typical took 1159 s, and its signoff part 889 s, about twice the
+474 s of section 1 for 170 more runs: every bench took about twice its CPU
+time of section 1 (stb 24.5 CPU-minutes, load_step 29.3), with nothing else
+of this project running beside it but a 2-minute run of the dc_boost bench
+at ff_85 on 2 cores and a few single ngspice runs. A 2-core run at that pace
+would come close to the 60-minute limit.
