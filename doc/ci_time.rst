@@ -220,10 +220,11 @@ on 8 cores on the commit that made gate_boost's detector 3 um by 0.75 um.
 
 Since the runs of section 1, the dc_boost bench also runs boost_dc_typical
 (tt_27, 10 uA and 1 mA, 40 samples), boost_dc_hot (the same at ff_85) and
-boost_dc_corners at 10 uA: 420 runs in place of 90. ``signoff sim
-signoff/ldo.toml dc_boost`` on the extracted ldo, held with ``taskset`` to
-2 cores while an 8-core CI run shared the machine, took 3.5 minutes of wall
-time for the 260 runs without boost_dc_hot.
+boost_dc_corners at 10 uA: 420 runs in place of 90. A 2-core CI run
+(``taskset``, alone on the machine) with them, on the commit that says the
+slow run's cause below was not found, took 2280 s (38.0 minutes), of which
+the signoff part took 1816 s; its bench runs took 56.6 CPU-minutes, dc_boost
+8.2 of them, stb 11.1 and load_step 13.6.
 
 The time of the same runs varies between CI runs on this machine, and the
 cause was not found. An 8-core CI run on the commit that added
@@ -231,5 +232,6 @@ boost_dc_typical took 1159 s, and its signoff part 889 s, about twice the
 474 s of section 1 for 170 more runs: every bench took about twice its CPU
 time of section 1 (stb 24.5 CPU-minutes, load_step 29.3), with nothing else
 of this project running beside it but a 2-minute run of the dc_boost bench
-at ff_85 on 2 cores and a few single ngspice runs. A 2-core run at that pace
-would come close to the 60-minute limit.
+at ff_85 on 2 cores and a few single ngspice runs. A 2-core run at that
+pace, with the 420 dc_boost runs, would pass the 60-minute limit; at the
+pace of the runs above it ends 22 minutes within it.
