@@ -271,21 +271,21 @@ coverage and is marked open.
        bench prints the drain current of MSA at the operating point, held
        below 10 nA by the project rows boost_dc (ss_0, 1 mA, 40 samples),
        boost_dc_corners (every corner, 10 uA and 1 mA), boost_dc_typical
-       (tt_27, 10 uA and 1 mA, 40 samples) and boost_dc_hot (ff_85, the same). On the extracted ldo, in ``signoff
-       run signoff/ldo.toml`` on the commit that made gate_boost's detector 3
-       um by 0.75 um, boost_dc gives 0.13 nA at worst (ss_0, 1.32 V, sample
-       17) and boost_dc_corners, then at 1 mA alone, 6.61 nA (ff_85, 1.32 V);
-       on the schematic, in ``make schematic-rows`` on the same commit, 0.68
-       nA and 6.62 nA. In ``signoff sim signoff/ldo.toml dc_boost`` on the
-       extracted ldo, on the commit that added boost_dc_typical, that row gives
-       1.48 nA at worst (tt_27, 1.32 V, 10 uA, sample 17) and
-       boost_dc_corners 8.45 nA (ff_85, 1.32 V, 10 uA), and with
-       ``--schematic`` on the same commit 5.81 nA (sample 14) and 8.43 nA.
-       Over 40 samples at ff_85 (``--corner ff_85 --samples 40``) it reaches
-       19.6 nA on the extracted ldo and 32.4 nA on the schematic, at 1.32 V
-       and 10 uA: the arm switch is on at DC and node m sits near 78 mV, so
-       MNO conducts in weak inversion at 85 C. The project row boost_dc_hot
-       holds this case and is not met (``signoff/pending``). The
+       (tt_27, 10 uA and 1 mA, 40 samples) and boost_dc_hot (ff_85, the same).
+       On the extracted ldo, in ``signoff run signoff/ldo.toml`` on the commit
+       that made gate_boost's detector 3 um by 0.75 um, boost_dc gives 0.13 nA
+       at worst (ss_0, 1.32 V, sample 17) and boost_dc_corners, then at 1 mA
+       alone, 6.61 nA (ff_85, 1.32 V); on the schematic, in ``make
+       schematic-rows`` on the same commit, 0.68 nA and 6.62 nA. In ``signoff
+       sim signoff/ldo.toml dc_boost`` on the extracted ldo, on the commit
+       that added boost_dc_typical, that row gives 1.48 nA at worst (tt_27,
+       1.32 V, 10 uA, sample 17) and boost_dc_corners 8.45 nA (ff_85, 1.32 V,
+       10 uA), and with ``--schematic`` on the same commit 5.81 nA (sample 14)
+       and 8.43 nA. Over 40 samples at ff_85 (``--corner ff_85 --samples 40``)
+       it reaches 19.6 nA on the extracted ldo and 32.4 nA on the schematic,
+       at 1.32 V and 10 uA: the arm switch is on at DC and node m sits near 78
+       mV, so MNO conducts in weak inversion at 85 C. The project row
+       boost_dc_hot holds this case and is not met (``signoff/pending``). The
        detector diode and mirror are 3 um by 0.75 um. With 1 um by 0.3 um
        devices one sample of 40 at tt_27 left the mirror above the sink at DC
        (20.2 nA in the dc_boost bench, and 25.7 dB of PSRR at 10 kHz). With 2
