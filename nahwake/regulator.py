@@ -815,9 +815,11 @@ def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
 # A fall of VOUT draws Cdet dV/dt out of the detector diode, whose mirror
 # then outruns a standing sink and flips node m to the rail, so the switch
 # pulls the pass gate down through a current limit. A slow change of VOUT
-# stays under the sink, so at DC m sits at VSS and nothing flows. The arm
+# stays under the sink, so at DC m sits near VSS (78 mV at ff_85, 1.32 V
+# and 10 uA) and only the switch's weak-inversion current flows. The arm
 # comparator opens the path only while TAP is below VREF plus its built-in
-# offset, so the fall of VOUT after a load release does not fire it.
+# offset, so it is open at DC and the fall of VOUT after a load release
+# does not fire it.
 
 BOOST_FAST = Mos(3.0, 1, 0.75)       # detector diode and mirror
 BOOST_SWITCH = Mos(1.0, 1, 0.13)     # the switch that node m drives
@@ -825,10 +827,14 @@ BOOST_ARM = Mos(4.0, 1, 0.2)         # the arm switch in series with it
 # The arm switch is 4 um wide, so that with the wiring of the drawn ldo the
 # pull-down still reaches the pass gate fast enough: at 2 um the extracted
 # load_step gave 95.8 mV of undershoot in one sample of 40 at tt_27, 1.08 V.
-# A wider switch MNO instead leaks past 10 nA at ff_85, 1.32 V. The detector
-# diode and mirror are 3 um by 0.75 um: at 2 um by 0.5 um their mismatch and
-# the mirror's drain-voltage error left node m up at DC in one sample of 40
-# at tt_27, 1.32 V (24.5 nA in MSA, 36.3 dB of PSRR at 10 kHz) once MSA was
+# A wider or longer switch MNO leaks more at ff_85, 1.32 V: 2 um by 0.13 um
+# gave 16.4 nA without mismatch, and a longer device leaks more, not less,
+# in this kit (58 nA at 1 um by 0.2 um in the worst sample of 40 at ff_85,
+# 19.6 nA at 0.13 um). Over those samples even this switch passes 10 nA,
+# which signoff/pending lists under boost_dc_hot. The detector diode and
+# mirror are 3 um by 0.75 um: at 2 um by 0.5 um their mismatch and the
+# mirror's drain-voltage error left node m up at DC in one sample of 40 at
+# tt_27, 1.32 V (24.5 nA in MSA, 36.3 dB of PSRR at 10 kHz) once MSA was
 # 4 um wide. Five sink units instead of four hold node m down but slow the
 # trigger, to 118 mV of undershoot on the extracted ldo.
 BOOST_PAIR = Mos(2.0, 1, 1.0)        # arm comparator pair
