@@ -128,7 +128,7 @@ sram-cost: $(SRAM)/xschem/sram8t_array.spice
 # ---------------------------------------------------------------------------
 # The committed testbenches are netlisted, with the committed symbols.
 # signoff replaces the cells' copies in a deck with the netlist under test.
-LDO_BENCHES = dc dc_boost stb stb_retention stb_array stb_retention_array psrr load_step enable mode_change
+LDO_BENCHES = dc stb stb_retention stb_array stb_retention_array psrr load_step enable mode_change
 
 # The stb_array, stb_retention_array, mode_change and enable decks include
 # the SRAM rail's bench models, so these come with the benches.

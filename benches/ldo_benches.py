@@ -83,16 +83,6 @@ class BenchError(ValueError):
 # The first ac run injects a voltage and the second a current; ngspice's
 # probe current flows from VSENSE to VOUT, so it enters the formula negated.
 
-DC_CONTROL = """
-.control
-op
-let vreg_v = v(vout)
-let iq_ua = (-i(vdd) - i(vload)) * 1e6
-print vreg_v
-print iq_ua
-.endc
-"""
-
 STB_CONTROL = """
 .control
 ac dec {points} {start:g} {stop:g}
@@ -126,12 +116,13 @@ meas ac psrr_1m_db find psrr at=1e6
 """.format(points=POINTS_PER_DECADE)
 
 # The boost's pull-down current is read on MSA, the device in series with the
-# pass gate. An extracted netlist renumbers its devices, so these two benches
-# run as commands that find MSA by its nets (probe_path) before they run.
+# pass gate. An extracted netlist renumbers its devices, so the dc and
+# load_step benches run as commands that find MSA by its nets (probe_path)
+# before they run.
 BOOST_DEVICE  = "x1.xbst.xmsa"
 BOOST_CURRENT = f"@n.{BOOST_DEVICE}.nsg13_lv_nmos[ids]"
 BOOST_NETS    = {"d": "gate", "g": "xbst_arm", "s": "xbst_pa"}
-PROBED        = {"dc_boost": ("boost_dc_na",), "load_step": ("boost_peak_ua",)}
+PROBED        = {"dc": ("vreg_v", "iq_ua", "boost_dc_na"), "load_step": ("boost_peak_ua",)}
 PROBE_STEPS   = 200000
 
 # A gmin step of the operating point can find a node of the extracted bias
@@ -140,10 +131,14 @@ PROBE_STEPS   = 200000
 # taken as harmless, as signoff takes it in its runs of the other decks.
 SINGULAR_STEP = re.compile(r"^\s*warning:\s+singular matrix:\s+check node \S+\s*$", re.IGNORECASE)
 
-DC_BOOST_CONTROL = """
+DC_CONTROL = """
 .control
 op
+let vreg_v = v(vout)
+let iq_ua = (-i(vdd) - i(vload)) * 1e6
 let boost_dc_na = {current} * 1e9
+print vreg_v
+print iq_ua
 print boost_dc_na
 .endc
 """.format(current=BOOST_CURRENT)
@@ -185,7 +180,6 @@ Bench = namedtuple("Bench", "vref sense supply_ac load control enable", defaults
 
 BENCHES = {
     "dc":                  Bench(VREF_ACTIVE,    "vout",   False, "iload", DC_CONTROL),
-    "dc_boost":            Bench(VREF_ACTIVE,    "vout",   False, "iload", DC_BOOST_CONTROL),
     "stb":                 Bench(VREF_ACTIVE,    "vsense", False, "iload", STB_CONTROL),
     "stb_retention":       Bench(VREF_RETENTION, "vsense", False, "iload", STB_CONTROL),
     "stb_array":           Bench(VREF_ACTIVE,    "vsense", False, "array", STB_CONTROL),

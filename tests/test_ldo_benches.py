@@ -4,6 +4,8 @@
 
 import json
 import math
+import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -237,6 +239,12 @@ def test_transient_benches_use_gear_and_a_2_ns_step():
         assert any(line.startswith("tran ") and line.endswith(" 0 2e-09") for line in lines)
 
 
+def test_dc_bench_prints_the_boost_current():
+    lines = [line.strip() for line in (BENCHES / "dc.spice").read_text().splitlines()]
+    for name in bench.PROBED["dc"]:
+        assert f"print {name}" in lines
+
+
 # ---------------------------------------------------------------------------
 #  Settle and recovery pickers
 # ---------------------------------------------------------------------------
@@ -394,10 +402,38 @@ def test_probe_path_refuses_a_missing_or_doubled_switch():
 
 
 def test_probe_deck_moves_the_probe_and_drops_the_cells():
-    text = ("** sch_path: dc_boost.sch\nX1 vdd 0 vdd vref vout vout ldo\n.control\nop\n"
+    text = ("** sch_path: dc.sch\nX1 vdd 0 vdd vref vout vout ldo\n.control\nop\n"
              f"let boost_dc_na = {bench.BOOST_CURRENT} * 1e9\n.endc\n**.ends\n.subckt ldo A\n.ends\n")
     deck = bench.probe_deck(text, "head.spice", "cells.spice", "x1.x0")
     assert "@n.x1.x0.nsg13_lv_nmos[ids]" in deck and ".subckt ldo" not in deck
     assert deck.splitlines()[1:3] == [".include head.spice", ".include cells.spice"]
     with pytest.raises(bench.BenchError):
         bench.probe_deck(text.replace(bench.BOOST_CURRENT, "0"), "h", "n", "x1.x0")
+
+
+def probe_command(tmp_path, name, netlist=NETLIST):
+    state = kit.corner("tt_27")
+    header = tmp_path / "header.spice"
+    header.write_text("\n".join(["* tt_27", *kit.model_lines(state), f".temp {state.temp:g}",
+                                 f".param vdd={VDD} iload={ILOAD}"]) + "\n")
+    environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path))
+    return subprocess.run([sys.executable, "-m", "benches.ldo_benches", "probe", name, str(BENCHES / f"{name}.spice")],
+                          cwd=ROOT, capture_output=True, text=True, env=environment)
+
+
+def test_dc_probe_prints_vreg_iq_and_the_boost_current(tmp_path):
+    done = probe_command(tmp_path, "dc")
+    assert done.returncode == 0, done.stderr
+    values = spice.parse_measures(done.stdout, list(bench.PROBED["dc"]))
+    assert 0.873 <= values["vreg_v"] <= 0.927
+    assert 0 < values["iq_ua"] < 40
+    assert abs(values["boost_dc_na"]) < 10
+
+
+def test_dc_probe_without_the_boost_fails_and_prints_no_figure(tmp_path):
+    netlist = tmp_path / "ldo_no_boost.spice"
+    netlist.write_text(re.sub(r"^XBST .*$", "", NETLIST.read_text(), flags=re.MULTILINE | re.IGNORECASE))
+    done = probe_command(tmp_path, "dc", netlist)
+    assert done.returncode != 0
+    assert "MSA" in done.stderr
+    assert "=" not in done.stdout
