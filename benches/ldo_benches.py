@@ -43,25 +43,32 @@ POINTS_PER_DECADE = 50
 FIT_LOW_HZ        = 1e3
 FIT_HIGH_HZ       = 1e8
 
-# Transient runs, in seconds
-TRAN_STEP      = 1e-9
-TRAN_MAX_STEP  = 2e-9
-WAVE_FILE      = "vout_wave.txt"
-BAND           = 0.02
-HOLD           = 1e-6
+# Transient runs, in seconds. A run at half of each maximum step moves every
+# figure that the bench prints by less than 1%.
+TRAN_STEP  = 1e-9
+WAVE_FILE  = "vout_wave.txt"
+BAND       = 0.02
+HOLD       = 1e-6
+STEP_SHARE = 0.01
 
-# Load step, 10 uA to 1 mA and back with 100 ns edges
-LOAD_LOW       = 10e-6
-LOAD_HIGH      = 1e-3
-STEP_AT        = 1e-6
-RELEASE_AT     = 5e-6
-EDGE           = 100e-9
-LOAD_STEP_STOP = 9e-6
+# Load step, 10 uA to 1 mA and back with 100 ns edges. Each edge is a run
+# of its own from its operating point, with the edge at the start.
+LOAD_LOW         = 10e-6
+LOAD_HIGH        = 1e-3
+EDGE             = 100e-9
+RISE_STOP        = 1e-6
+RISE_TAIL        = 0.5e-6
+RISE_MAX_STEP    = 0.2e-9
+RISE_WAVE        = "vout_rise.txt"
+RELEASE_STOP     = 4e-6
+RELEASE_MAX_STEP = 4e-9
+RELEASE_WAVE     = "vout_release.txt"
 
 # Enable with VDD already up
-ENABLE_AT      = 0.2e-6
-ENABLE_EDGE    = 10e-9
-ENABLE_STOP    = 3.7e-6
+ENABLE_AT       = 0.2e-6
+ENABLE_EDGE     = 10e-9
+ENABLE_STOP     = 3.7e-6
+ENABLE_MAX_STEP = 8e-9
 
 # Mode change, VREF ramped into retention and back
 ENTRY_AT          = 0.5e-6
@@ -69,6 +76,7 @@ VREF_RAMP         = 1e-6
 RETENTION_HOLD    = 4e-6
 RETENTION_SETTLE  = 1e-6
 MODE_CHANGE_STOP  = 7e-6
+MODE_MAX_STEP     = 8e-9
 VOUT_RETENTION    = VREF_RETENTION * DIVIDER_GAIN
 
 
@@ -122,7 +130,7 @@ meas ac psrr_1m_db find psrr at=1e6
 BOOST_DEVICE  = "x1.xbst.xmsa"
 BOOST_CURRENT = f"@n.{BOOST_DEVICE}.nsg13_lv_nmos[ids]"
 BOOST_NETS    = {"d": "gate", "g": "xbst_arm", "s": "xbst_pa"}
-PROBED        = {"dc": ("vreg_v", "iq_ua", "boost_dc_na"), "load_step": ("boost_peak_ua",)}
+PROBED        = {"dc": ("vreg_v", "iq_ua", "boost_dc_na"), "load_step": ()}
 PROBE_STEPS   = 200000
 
 # A gmin step of the operating point can find a node of the extracted bias
@@ -146,28 +154,40 @@ print boost_dc_na
 # Gear integration, because the boost's current is judged
 TRAN_OPTIONS = ".option method=gear"
 
+# The release reruns the deck with the load's two levels swapped, so that it
+# starts from the operating point at 1 mA. The save is given again after the
+# reset, because ngspice otherwise keeps the boost's current at one value
+# through the second run.
+LOAD_PARAMS = f".param load_from={LOAD_LOW:g} load_to={LOAD_HIGH:g}"
+LOAD_PWL    = f"pwl(0 \\{{load_from\\}} {EDGE:g} \\{{load_to\\}})"
+
 LOAD_STEP_CONTROL = """{options}
 .control
+set wr_singlescale
 save v(vout) {current}
-tran {step:g} {stop:g} 0 {max_step:g}
-meas tran boost_peak_a max {current} from={start:g} to={stop:g}
-let boost_peak_ua = boost_peak_a * 1e6
-print boost_peak_ua
-wrdata {wave} v(vout)
+tran {step:g} {rise_stop:g} 0 {rise_max:g}
+wrdata {rise_wave} v(vout) {current}
+alterparam load_from={high:g}
+alterparam load_to={low:g}
+reset
+save v(vout) {current}
+tran {step:g} {release_stop:g} 0 {release_max:g}
+wrdata {release_wave} v(vout) {current}
 .endc
-""".format(options=TRAN_OPTIONS, current=BOOST_CURRENT, step=TRAN_STEP, stop=LOAD_STEP_STOP,
-           max_step=TRAN_MAX_STEP, start=STEP_AT, wave=WAVE_FILE)
+""".format(options=TRAN_OPTIONS, current=BOOST_CURRENT, step=TRAN_STEP, low=LOAD_LOW, high=LOAD_HIGH,
+           rise_stop=RISE_STOP, rise_max=RISE_MAX_STEP, rise_wave=RISE_WAVE,
+           release_stop=RELEASE_STOP, release_max=RELEASE_MAX_STEP, release_wave=RELEASE_WAVE)
 
 TRAN_CONTROL = """{options}
 .control
 save v(vout)
-tran {step:g} {{stop:g}} 0 {max_step:g}
+tran {step:g} {{stop:g}} 0 {{max_step:g}}
 wrdata {wave} v(vout)
 .endc
-""".format(options=TRAN_OPTIONS, step=TRAN_STEP, max_step=TRAN_MAX_STEP, wave=WAVE_FILE)
+""".format(options=TRAN_OPTIONS, step=TRAN_STEP, wave=WAVE_FILE)
+ENABLE_CONTROL      = TRAN_CONTROL.format(stop=ENABLE_STOP, max_step=ENABLE_MAX_STEP)
+MODE_CHANGE_CONTROL = TRAN_CONTROL.format(stop=MODE_CHANGE_STOP, max_step=MODE_MAX_STEP)
 
-LOAD_PWL = (f"pwl(0 {LOAD_LOW:g} {STEP_AT:g} {LOAD_LOW:g} {STEP_AT + EDGE:g} {LOAD_HIGH:g} "
-            f"{RELEASE_AT:g} {LOAD_HIGH:g} {RELEASE_AT + EDGE:g} {LOAD_LOW:g})")
 ENABLE_PWL = f"pwl(0 0 {ENABLE_AT:g} 0 {ENABLE_AT + ENABLE_EDGE:g} \\{{vdd\\}})"
 EXIT_AT = ENTRY_AT + VREF_RAMP + RETENTION_HOLD
 VREF_PWL = (f"pwl(0 {VREF_ACTIVE:g} {ENTRY_AT:g} {VREF_ACTIVE:g} {ENTRY_AT + VREF_RAMP:g} {VREF_RETENTION:g} "
@@ -186,8 +206,8 @@ BENCHES = {
     "stb_retention_array": Bench(VREF_RETENTION, "vsense", False, "array", STB_CONTROL),
     "psrr":                Bench(VREF_ACTIVE,    "vout",   True,  "iload", PSRR_CONTROL),
     "load_step":           Bench(VREF_ACTIVE,    "vout",   False, "step",  LOAD_STEP_CONTROL),
-    "enable":              Bench(VREF_ACTIVE,    "vout",   False, "wake",  TRAN_CONTROL.format(stop=ENABLE_STOP), "en"),
-    "mode_change":         Bench(VREF_PWL,       "vout",   False, "array", TRAN_CONTROL.format(stop=MODE_CHANGE_STOP)),
+    "enable":              Bench(VREF_ACTIVE,    "vout",   False, "wake",  ENABLE_CONTROL, "en"),
+    "mode_change":         Bench(VREF_PWL,       "vout",   False, "array", MODE_CHANGE_CONTROL),
 }
 
 
@@ -234,6 +254,8 @@ def schematic(bench, sizes):
         current = "dc \\{iload\\}" if load == "iload" else LOAD_PWL
         lines += _source("vsource.sym", 300, 0, "VLOAD", "dc 0", "vout", "nload", 15)
         lines += _source("isource.sym", 300, 120, "ILOAD", current, "nload", "0", 17)
+        if load == "step":
+            lines.append(f'C {{code.sym}} 300 200 0 0 {{name=LOAD only_toplevel=true value="{LOAD_PARAMS}"}}')
     else:
         model = RAIL_MODEL if load == "array" else WAKE_MODEL
         rail = f".include {model}\nXRAIL vout 0 sram_rail"
@@ -403,28 +425,31 @@ def fit_figures(folder):
 #  Transient figures
 # ---------------------------------------------------------------------------
 
-def read_wave(path):
-    """Times and VOUT of the wrdata file a transient bench writes."""
+def read_wave(path, columns=1):
+    """Times and the columns of the wrdata file a transient bench writes:
+    VOUT, and in the load step's files the boost's current after it."""
     path = Path(path)
     if not path.is_file():
         raise BenchError(f"{path} is missing: the transient bench wrote no waveform")
-    times, values = [], []
+    rows = []
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip():
             continue
         try:
-            time, value = (float(word) for word in line.split())
+            row = [float(word) for word in line.split()]
         except ValueError:
-            raise BenchError(f"{path}:{number}: expected a time and a voltage, got {line.strip()!r}") from None
-        if not (math.isfinite(time) and math.isfinite(value)):
+            row = []
+        if len(row) != columns + 1:
+            raise BenchError(f"{path}:{number}: expected {columns + 1} numbers, got {line.strip()!r}")
+        if not all(math.isfinite(value) for value in row):
             raise BenchError(f"{path}:{number}: {line.strip()!r} is not a finite point")
-        times.append(time)
-        values.append(value)
-    if len(times) < 10:
-        raise BenchError(f"{path} holds {len(times)} points, too few for a transient")
-    if any(later <= earlier for earlier, later in zip(times, times[1:])):
+        rows.append(row)
+    if len(rows) < 10:
+        raise BenchError(f"{path} holds {len(rows)} points, too few for a transient")
+    table = numpy.array(rows)
+    if numpy.any(numpy.diff(table[:, 0]) <= 0):
         raise BenchError(f"{path}: times do not rise")
-    return numpy.array(times), numpy.array(values)
+    return tuple(table.T)
 
 
 def _window(times, start, stop):
@@ -478,15 +503,27 @@ def final_value(times, values, fraction=BAND, hold=HOLD):
     return final
 
 
-def load_step_figures(times, values):
-    start = value_at(times, values, STEP_AT)
-    held = _window(times, STEP_AT, RELEASE_AT)
-    released = _window(times, RELEASE_AT, times[-1])
-    recover = settle_time(times, values, RELEASE_AT, start)
+def load_step_figures(rise, release):
+    """Figures of the rise and release runs, each given as times, VOUT and
+    the boost's current. Both runs start at their edge, and the set point
+    is the rise run's operating point at 10 uA."""
+    rise_times, rise_vout, rise_boost = rise
+    release_times, release_vout, release_boost = release
+    start = value_at(rise_times, rise_vout, 0.0)
+
+    # Dip, with a tail of the run after it
+    lowest = int(numpy.argmin(rise_vout))
+    if rise_times[lowest] > rise_times[-1] - RISE_TAIL:
+        raise BenchError(f"VOUT is lowest at {rise_times[lowest]:g} s, less than {RISE_TAIL:g} s before the end "
+                         f"of the rise run at {rise_times[-1]:g} s, so the dip may go on past it")
+
+    recover = settle_time(release_times, release_vout, 0.0, start)
+    peak = max(float(numpy.max(rise_boost)), float(numpy.max(release_boost)))
     return {"vset_v": start,
-            "undershoot_mv": (start - float(numpy.min(values[held]))) * 1e3,
-            "overshoot_mv": (float(numpy.max(values[released])) - start) * 1e3,
-            "release_recover_us": recover * 1e6}
+            "undershoot_mv": (start - float(rise_vout[lowest])) * 1e3,
+            "overshoot_mv": (float(numpy.max(release_vout)) - start) * 1e3,
+            "release_recover_us": recover * 1e6,
+            "boost_peak_ua": peak * 1e6}
 
 
 def enable_figures(times, values):
@@ -500,11 +537,29 @@ def mode_change_figures(times, values):
     return {"retention_error_pct": float(error) * 100}
 
 
+def unconfirmed(figures, halved, share=STEP_SHARE):
+    """Name, value and value at half the step of each figure that the run at
+    half the step moves by share or more."""
+    if set(figures) != set(halved):
+        raise BenchError(f"the runs print different figures: {', '.join(sorted(figures))} "
+                         f"and {', '.join(sorted(halved))}")
+    moved = []
+    for name, value in figures.items():
+        if value == halved[name]:
+            continue
+        if halved[name] == 0 or abs(value / halved[name] - 1) >= share:
+            moved.append((name, value, halved[name]))
+    return moved
+
+
 TRANSIENTS = {"load_step": load_step_figures, "enable": enable_figures, "mode_change": mode_change_figures}
 
 
 def transient_figures(bench, folder):
-    return TRANSIENTS[bench](*read_wave(Path(folder) / WAVE_FILE))
+    folder = Path(folder)
+    if bench == "load_step":
+        return load_step_figures(read_wave(folder / RISE_WAVE, 2), read_wave(folder / RELEASE_WAVE, 2))
+    return TRANSIENTS[bench](*read_wave(folder / WAVE_FILE))
 
 
 # ---------------------------------------------------------------------------

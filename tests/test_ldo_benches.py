@@ -232,11 +232,29 @@ def test_sizes_of_another_cell_fail():
         bench.schematic("dc", {"cell": "cgm_bias", "ports": bench.PORTS})
 
 
-def test_transient_benches_use_gear_and_a_2_ns_step():
-    for name in bench.TRANSIENTS:
-        lines = [line.strip() for line in (BENCHES / f"{name}.spice").read_text().splitlines()]
-        assert ".option method=gear" in lines
-        assert any(line.startswith("tran ") and line.endswith(" 0 2e-09") for line in lines)
+def tran_lines(name):
+    lines = [line.strip() for line in (BENCHES / f"{name}.spice").read_text().splitlines()]
+    assert ".option method=gear" in lines
+    return [line for line in lines if line.startswith("tran ")]
+
+
+def test_transient_benches_run_at_their_maximum_steps():
+    assert tran_lines("load_step") == [f"tran 1e-09 {bench.RISE_STOP:g} 0 {bench.RISE_MAX_STEP:g}",
+                                       f"tran 1e-09 {bench.RELEASE_STOP:g} 0 {bench.RELEASE_MAX_STEP:g}"]
+    assert tran_lines("enable") == [f"tran 1e-09 {bench.ENABLE_STOP:g} 0 {bench.ENABLE_MAX_STEP:g}"]
+    assert tran_lines("mode_change") == [f"tran 1e-09 {bench.MODE_CHANGE_STOP:g} 0 {bench.MODE_MAX_STEP:g}"]
+
+
+def test_load_step_releases_from_the_high_load():
+    lines = [line.strip() for line in (BENCHES / "load_step.spice").read_text().splitlines()]
+    assert f".param load_from={bench.LOAD_LOW:g} load_to={bench.LOAD_HIGH:g}" in lines
+    assert f"ILOAD nload 0 pwl(0 {{load_from}} {bench.EDGE:g} {{load_to}})" in lines
+    rise, release = (index for index, line in enumerate(lines) if line.startswith("tran "))
+    assert lines[rise + 1:release] == [f"wrdata {bench.RISE_WAVE} v(vout) {bench.BOOST_CURRENT}",
+                                       f"alterparam load_from={bench.LOAD_HIGH:g}",
+                                       f"alterparam load_to={bench.LOAD_LOW:g}",
+                                       "reset",
+                                       f"save v(vout) {bench.BOOST_CURRENT}"]
 
 
 def test_dc_bench_prints_the_boost_current():
@@ -319,30 +337,82 @@ def test_final_value_needs_a_still_tail(drift, moving):
 # ---------------------------------------------------------------------------
 #  Transient figures
 # ---------------------------------------------------------------------------
+# The load step's runs are on a 1 ns grid, VOUT at 0.9 V and the boost's
+# current at 0.1 nA, with the given points of each set in place.
 
-def step_wave(low, high):
-    """A load_step run that dips to low after the step and rises to high
-    after the release, on a 2 ns grid."""
-    times = numpy.arange(0, bench.LOAD_STEP_STOP + 1e-12, 2e-9)
+def edge_run(stop, vout=(), boost=()):
+    times = numpy.arange(0, stop + 1e-12, 1e-9)
     values = numpy.full(len(times), 0.9)
-    values[numpy.argmin(numpy.abs(times - 1.5e-6))] = low
-    values[numpy.argmin(numpy.abs(times - 5.2e-6))] = high
-    return times, values
+    current = numpy.full(len(times), 1e-10)
+    for points, wave in ((vout, values), (boost, current)):
+        for when, value in points:
+            wave[numpy.argmin(numpy.abs(times - when))] = value
+    return times, values, current
 
 
-@pytest.mark.parametrize("low, high", [(0.85, 0.95), (0.83, 0.99)])
-def test_load_step_figures(low, high):
-    figures = bench.load_step_figures(*step_wave(low, high))
-    assert figures["undershoot_mv"] == pytest.approx((0.9 - low) * 1e3)
-    assert figures["overshoot_mv"] == pytest.approx((high - 0.9) * 1e3)
-    assert figures["release_recover_us"] == pytest.approx(0.2, abs=0.003)
+def release_run(peaks=((100e-9, 1.05),), boost=()):
+    """A release run above the band until 300 ns, with the given peaks."""
+    times, values, current = edge_run(bench.RELEASE_STOP, peaks, boost)
+    values[(times > 0) & (times < 300e-9) & (values < 1.0)] = 1.0
+    return times, values, current
 
 
-def test_load_step_cut_before_the_release_fails():
-    times, values = step_wave(0.85, 0.95)
-    keep = times < 4e-6
-    with pytest.raises(bench.BenchError, match="outside the run"):
-        bench.load_step_figures(times[keep], values[keep])
+@pytest.mark.parametrize("first, second", [(0.85, 0.83), (0.83, 0.85)])
+def test_undershoot_takes_the_lowest_point(first, second):
+    rise = edge_run(bench.RISE_STOP, [(60e-9, first), (300e-9, second)])
+    figures = bench.load_step_figures(rise, release_run())
+    assert figures["vset_v"] == pytest.approx(0.9)
+    assert figures["undershoot_mv"] == pytest.approx(70.0)
+
+
+@pytest.mark.parametrize("first, second", [(1.05, 1.08), (1.08, 1.05)])
+def test_overshoot_takes_the_highest_point(first, second):
+    rise = edge_run(bench.RISE_STOP, [(60e-9, 0.85)])
+    figures = bench.load_step_figures(rise, release_run([(100e-9, first), (200e-9, second)]))
+    assert figures["overshoot_mv"] == pytest.approx(180.0)
+    assert figures["release_recover_us"] == pytest.approx(0.3, abs=0.002)
+
+
+@pytest.mark.parametrize("in_rise, in_release", [(15e-6, 12e-6), (12e-6, 15e-6)])
+def test_boost_peak_takes_the_greater_run(in_rise, in_release):
+    rise = edge_run(bench.RISE_STOP, [(60e-9, 0.85)], [(20e-9, in_rise), (40e-9, in_rise / 2)])
+    figures = bench.load_step_figures(rise, release_run(boost=[(50e-9, in_release)]))
+    assert figures["boost_peak_ua"] == pytest.approx(15.0)
+
+
+@pytest.mark.parametrize("before_tail", [True, False])
+def test_dip_just_inside_or_past_the_tail(before_tail):
+    when = bench.RISE_STOP - bench.RISE_TAIL + (-2e-9 if before_tail else 2e-9)
+    rise = edge_run(bench.RISE_STOP, [(60e-9, 0.85), (when, 0.84)])
+    if before_tail:
+        assert bench.load_step_figures(rise, release_run())["undershoot_mv"] == pytest.approx(60.0)
+    else:
+        with pytest.raises(bench.BenchError, match="may go on past it"):
+            bench.load_step_figures(rise, release_run())
+
+
+def test_release_that_ends_outside_the_band_fails():
+    times, values, current = release_run()
+    values[-1] = 0.9 * (1 + bench.BAND) + 1e-4
+    with pytest.raises(bench.BenchError, match="at the end of the run, outside"):
+        bench.load_step_figures(edge_run(bench.RISE_STOP, [(60e-9, 0.85)]), (times, values, current))
+
+
+def test_release_that_returns_too_late_fails():
+    times, values, current = release_run()
+    values[times < bench.RELEASE_STOP - 0.9e-6] = 1.0
+    with pytest.raises(bench.BenchError, match="not shown to stay"):
+        bench.load_step_figures(edge_run(bench.RISE_STOP, [(60e-9, 0.85)]), (times, values, current))
+
+
+def test_load_step_command_prints_every_figure(tmp_path):
+    for name, run in ((bench.RISE_WAVE, edge_run(bench.RISE_STOP, [(60e-9, 0.85)])), (bench.RELEASE_WAVE, release_run())):
+        numpy.savetxt(tmp_path / name, numpy.column_stack(run))
+    done = subprocess.run([sys.executable, "-m", "benches.ldo_benches", "load_step", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    values = spice.parse_measures(done.stdout, ["undershoot_mv", "overshoot_mv", "release_recover_us", "boost_peak_ua"])
+    assert values["undershoot_mv"] == pytest.approx(50.0)
 
 
 @pytest.mark.parametrize("first, second", [(0.70, 0.66), (0.66, 0.70)])
@@ -357,13 +427,15 @@ def test_retention_error_takes_the_largest_deviation(first, second):
     assert error == pytest.approx(0.025 / 0.675 * 100)
 
 
-@pytest.mark.parametrize("case, message", [
-    ("vout_wave_garbled.txt", "expected a time and a voltage"),
-    ("vout_wave_nan.txt", "not a finite point"),
+@pytest.mark.parametrize("case, columns, message", [
+    ("vout_wave_garbled.txt", 1, "expected 2 numbers"),
+    ("vout_wave_nan.txt", 1, "not a finite point"),
+    ("vout_rise_garbled.txt", 2, "expected 3 numbers"),
+    ("vout_wave_nan.txt", 2, "expected 3 numbers"),
 ])
-def test_bad_wave_file_fails(case, message):
+def test_bad_wave_file_fails(case, columns, message):
     with pytest.raises(bench.BenchError, match=message):
-        bench.read_wave(CASES / case)
+        bench.read_wave(CASES / case, columns)
 
 
 @pytest.mark.parametrize("name", list(bench.TRANSIENTS))
@@ -373,6 +445,38 @@ def test_missing_wave_fails_and_prints_no_figure(tmp_path, name):
     assert done.returncode != 0
     assert "missing" in done.stderr
     assert "=" not in done.stdout
+
+
+@pytest.mark.parametrize("present", [bench.RISE_WAVE, bench.RELEASE_WAVE])
+def test_load_step_with_one_run_missing_fails(tmp_path, present):
+    numpy.savetxt(tmp_path / present, numpy.column_stack(edge_run(bench.RELEASE_STOP)))
+    done = subprocess.run([sys.executable, "-m", "benches.ldo_benches", "load_step", str(tmp_path)],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert done.returncode != 0
+    assert "missing" in done.stderr
+    assert "=" not in done.stdout
+
+
+# ---------------------------------------------------------------------------
+#  Half-step confirmation
+# ---------------------------------------------------------------------------
+
+@pytest.mark.parametrize("ratio, moved", [(1.0099, False), (1.0101, True), (0.9901, False), (0.9899, True)])
+def test_a_figure_just_inside_or_past_the_share(ratio, moved):
+    halved = {"undershoot_mv": 90.0, "overshoot_mv": 160.0}
+    figures = {"undershoot_mv": 90.0 * ratio, "overshoot_mv": 160.0}
+    expected = [("undershoot_mv", 90.0 * ratio, 90.0)] if moved else []
+    assert bench.unconfirmed(figures, halved) == expected
+
+
+def test_a_figure_zero_at_half_the_step():
+    assert bench.unconfirmed({"settle_us": 0.0}, {"settle_us": 0.0}) == []
+    assert bench.unconfirmed({"settle_us": 1e-3}, {"settle_us": 0.0}) == [("settle_us", 1e-3, 0.0)]
+
+
+def test_runs_that_print_different_figures_fail():
+    with pytest.raises(bench.BenchError, match="different figures"):
+        bench.unconfirmed({"settle_us": 1.0}, {"settle_us": 1.0, "vfinal_v": 0.9})
 
 
 # ---------------------------------------------------------------------------
@@ -437,3 +541,12 @@ def test_dc_probe_without_the_boost_fails_and_prints_no_figure(tmp_path):
     assert done.returncode != 0
     assert "MSA" in done.stderr
     assert "=" not in done.stdout
+
+
+def test_load_step_probe_prints_every_figure(tmp_path):
+    done = probe_command(tmp_path, "load_step")
+    assert done.returncode == 0, done.stderr
+    values = spice.parse_measures(done.stdout, ["vset_v", "undershoot_mv", "overshoot_mv", "release_recover_us",
+                                                "boost_peak_ua"])
+    assert 0 < values["undershoot_mv"] < 150
+    assert values["boost_peak_ua"] > 1
