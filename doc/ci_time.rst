@@ -235,3 +235,114 @@ of this project running beside it but a 2-minute run of the dc_boost bench
 at ff_85 on 2 cores and a few single ngspice runs. A 2-core run at that
 pace, with the 420 dc_boost runs, would pass the 60-minute limit; at the
 pace of the runs above it ends 22 minutes within it.
+
+5. Converged steps and the merged dc bench
+==========================================
+
+The load step runs its rise (10 uA to 1 mA) and its release as two
+transients, each from its own operating point: the rise over 1 us at a
+0.2 ns maximum step and the release over 4 us at 4 ns. Enable and
+mode_change run at 8 ns. The dc bench prints boost_dc_na beside vreg_v and
+iq_ua, so boost_dc_typical and boost_dc_corners share the runs of vreg, iq,
+vreg_corners and iq_corners, and the dc_boost bench is gone.
+
+The table gives each step with the figures at that step and at half of it
+on the extracted ldo at ss_85, 1.08 V, without mismatch. Each comes from a
+single run of the bench's deck on the header and extracted netlist that
+signoff writes, with the maximum step of each tran line set. The load
+step's figures at its step equal those of the run after the change below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 14 34 30
+
+   * - Run
+     - Step (ns)
+     - Figure
+     - At the step / at half
+   * - load_step rise
+     - 0.2
+     - undershoot_mv
+     - 90.93 / 91.34
+   * - load_step rise
+     - 0.2
+     - boost_peak_ua
+     - 16.17 / 16.19
+   * - load_step release
+     - 4
+     - overshoot_mv
+     - 168.72 / 168.33
+   * - load_step release
+     - 4
+     - release_recover_us
+     - 0.4134 / 0.4130
+   * - enable
+     - 8
+     - settle_us
+     - 1.3375 / 1.3388
+   * - mode_change
+     - 8
+     - retention_error_pct
+     - 0.16712 / 0.16708
+
+The same pairs at the other nine corner and supply points moved each figure
+by at most 0.82% (undershoot_mv at ss_0, 1.32 V: 77.19 mV at 0.2 ns, 77.83
+mV at 0.1 ns and at 0.05 ns). Samples 3, 12 and 28 of the 40 at ss_85 and
+1.08 V, of which sample 3 dips most, moved by at most 0.31% at 0.1 ns. A
+0.5 ns rise fails the rule (89.57 mV against 90.82 mV at 0.25 ns), and so
+does an 8 ns release (release_recover_us 0.3086 us against 0.3048 us at
+ff_85, 1.08 V). Enable and mode_change moved by at most 0.14% between 8 ns
+and 4 ns at every point. ``tests/test_ldo_steps.py`` repeats the check on
+the ldo schematic.
+
+The next table gives the CPU-minutes of the dc, dc_boost and load_step runs
+on 4 cores before and after the change, counted from the time stamps of
+each run folder as in section 4. The run before was
+``signoff sim signoff/ldo.toml dc dc_boost load_step -j 4`` on the commit
+that says where node m sits at DC, and the run after was
+``signoff sim signoff/ldo.toml dc load_step -j 4`` on the commit that
+converges the transient steps. Other work kept the machine's load average
+at 15 to 20 during both, so the times are higher than on a quiet machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 20 16 20
+
+   * - Bench
+     - Runs before
+     - CPU-min before
+     - Runs after
+     - CPU-min after
+   * - dc
+     - 181
+     - 3.0
+     - 421
+     - 10.9
+   * - dc_boost
+     - 420
+     - 10.6
+     - 0
+     - 0
+   * - load_step
+     - 90
+     - 15.0
+     - 90
+     - 20.8
+   * - total
+     - 691
+     - 28.6
+     - 511
+     - 31.7
+
+The merge saves 180 runs and 2.7 CPU-minutes. A dc run now takes 1.6 s
+against 1.0 s for the former deck, because the command reads the netlist
+and starts Python before ngspice. The converged load step costs 13.8 s a
+run against 10.0 s at the former 2 ns step over 9 us.
+
+The enable and mode_change benches were timed the same way, one after the
+other, with ``signoff sim signoff/ldo.toml enable mode_change -j 4`` on the
+two commits. The 90 enable runs took 8.6 CPU-minutes at 2 ns and 4.2 at
+8 ns, and the 10 mode_change runs 1.3 and 0.6. Their rows moved by less
+than 0.1% (settle 1.3376 us at 2 ns and 1.3376 us at 8 ns in its worst
+sample, settle_corners 1.7844 us and 1.7840 us, mode_change 0.68905% in
+both).
