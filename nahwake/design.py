@@ -68,6 +68,9 @@ RANGES = {
     ("boost", "sink_units"):             (1.0, 32.0),
     ("boost", "limit_units"):            (1.0, 80.0),
     ("boost", "arm_ratio"):              (1.0, 4.0),
+    ("boost", "couple_um"):              (2.0, 20.0),
+    ("boost", "replica_ratio"):          (1.0, 64.0),
+    ("boost", "rs_kohm"):                (1.0, 100.0),
     ("loop", "psrr_margin_db"):          (0.0, 20.0),
 }
 

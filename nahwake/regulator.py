@@ -593,6 +593,17 @@ def boost_mirror_current(design, state, unit, vdd):
     return device(state.pmos, mirror).id(vsg, min(vdd, tables.VOLTAGE_MAX))
 
 
+def replica_current(state, amp, unit, vdd):
+    """Current of the boost replica's PBIAS copy, with its drain near the
+    replica's VGS. Its 8 um length lies beyond the tables, so it is taken as
+    half the current of a 4 um device."""
+    vsg = vgs_for(state.pmos, amp.unit_p, unit, None)
+    longest = max(tables.LENGTHS)
+    halves = BOOST_REFERENCE.l / longest
+    reference = Mos(BOOST_REFERENCE.w, BOOST_REFERENCE.ng, min(BOOST_REFERENCE.l, longest))
+    return device(state.pmos, reference).id(vsg, min(vdd, tables.VOLTAGE_MAX) - 0.2) / halves
+
+
 def current_budget(design, states, amp, bias_report, divider):
     """Supply current less the load, per corner and supply end, by branch."""
     supply = design["supply"]
@@ -607,7 +618,8 @@ def current_budget(design, states, amp, bias_report, divider):
                 "startup_residual": residual,
                 "amplifier":        (2 * amp.source_units) * unit,
                 "bias_lines":       3 * unit,
-                "boost":            3 * unit + boost_mirror_current(design, state, unit, vdd),
+                "boost":            3 * unit + boost_mirror_current(design, state, unit, vdd)
+                                    + replica_current(state, amp, unit, vdd),
                 "divider":          vout / (3 * divider["unit_kohm"] * 1e3 * state.r_factor),
             }
             rows.append({"corner": name, "vdd": vdd, **{key: value * 1e6 for key, value in branches.items()},
@@ -627,6 +639,7 @@ def size(design, tables_dir, bias_report, run_dir, sram=None):
     pass_size, rows, ranges = choose_pass(design, states, amp)
     divider = size_divider(design, run_dir)
     zero = size_rz(design, run_dir)
+    degeneration = size_degeneration(design, run_dir)
 
     # Loop elements of every case, and the smallest Cc of whole units that
     # keeps the worst case at the target margin
@@ -659,7 +672,7 @@ def size(design, tables_dir, bias_report, run_dir, sram=None):
     cc_units, figures, worst_case, worst_pm = choice
 
     budget = current_budget(design, states, amp, bias_report, divider)
-    sizes = cells(design, amp, pass_size, divider, cc_units, cl_units, zero)
+    sizes = cells(design, amp, pass_size, divider, cc_units, cl_units, zero, degeneration)
     report = {
         "amplifier": {key: (value.__dict__ if isinstance(value, Mos) else value) for key, value in amp.__dict__.items()},
         "pass": pass_size.__dict__, "window": rows,
@@ -668,7 +681,7 @@ def size(design, tables_dir, bias_report, run_dir, sram=None):
                     "margins": entry["op"]["margins"], "retention_margins": entry["retention"]["margins"],
                     "gma_roa": gain_at_middle(amp, states[name], vdd, entry["op"])}
                    for (name, vdd), entry in ranges.items()],
-        "divider": divider, "rz": zero, "cc_units": cc_units, "cc_unit_f": cc_unit, "cl_units": cl_units,
+        "divider": divider, "rz": zero, "boost_rs": degeneration, "cc_units": cc_units, "cc_unit_f": cc_unit, "cl_units": cl_units,
         "cl_f": cl_units * cmim_capacitance(looping["cl_unit_um"], looping["cl_unit_um"], "tt_27"),
         "loop": figures, "loop_worst_case": worst_case, "loop_worst_pm_deg": worst_pm,
         "budget": budget,
@@ -737,7 +750,7 @@ def split(size, fingers, count):
     return Mos(round(width, 4), fingers, size.l)
 
 
-def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
+def cells(design, amp, pass_size, divider, cc_units, cl_units, zero, degeneration):
     """Sizes documents of the regulator's cells, children first."""
     n, p = "nmos", "pmos"
 
@@ -792,7 +805,7 @@ def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
     for index in range(cl_units):
         cload.cap(f"C{index + 1}", "PLUS", "MINUS", design["loop"]["cl_unit_um"], "cl")
 
-    boost = boost_cell(design, amp)
+    boost = boost_cell(design, amp, degeneration)
 
     # The block; the MIM top plates face the pass gate and VOUT, so that
     # the bottom plates' substrate capacitance sits on VOUT and VSS
@@ -813,34 +826,61 @@ def cells(design, amp, pass_size, divider, cc_units, cl_units, zero):
 #  Gate boost
 # ---------------------------------------------------------------------------
 # A fall of VOUT draws Cdet dV/dt out of the detector diode, whose mirror
-# then outruns a standing sink and flips node m to the rail, so the switch
-# pulls the pass gate down through a current limit. A slow change of VOUT
-# stays under the sink, so at DC m sits near VSS (78 mV at ff_85, 1.32 V
-# and 10 uA) and only the switch's weak-inversion current flows. The arm
-# comparator opens the path only while TAP is below VREF plus its built-in
-# offset, so it is open at DC and the fall of VOUT after a load release
-# does not fire it.
+# then outruns a standing sink and charges node m. Node m reaches the
+# switch's gate g2 through the coupling MIM, and g2 rests at vr, the
+# voltage of a diode replica of the switch at a few nA, so the switch's DC
+# current is set by the replica and not by where node m settles: m rests
+# anywhere from 0.05 V to 0.55 V over the samples. The sink is 1.5 times
+# the mirror's rest current, which fires the boost about 17 mV into a fall
+# at 85 C. The arm comparator opens the path only while TAP is below VREF
+# plus its built-in offset, so it is open at DC and the fall of VOUT after
+# a load release does not fire it.
+#
+# A 15 kOhm degeneration under the switch halves the gain of the local
+# loop VOUT, detector, node m, switch, pass gate, pass device, VOUT, which
+# crosses near 100 MHz where Rz isolates Cc from the pass gate. Without it
+# the pull-down rings with VOUT during the load edge (see
+# doc/design_review.rst, R19). The rows layout reaches a resistor chain's
+# two ends only on its left, so the degeneration is an even number of
+# units in series, whose serpentine returns there.
 
 BOOST_FAST = Mos(3.0, 1, 0.75)       # detector diode and mirror
-BOOST_SWITCH = Mos(1.0, 1, 0.13)     # the switch that node m drives
+BOOST_SINK = Mos(1.54, 1, 2.0)       # the bias unit of the sinks, four times unit_tail's area
+BOOST_SWITCH = Mos(1.0, 1, 0.13)     # the switch that g2 drives
 BOOST_ARM = Mos(4.0, 1, 0.2)         # the arm switch in series with it
-# The arm switch is 4 um wide, so that with the wiring of the drawn ldo the
-# pull-down still reaches the pass gate fast enough: at 2 um the extracted
-# load_step gave 95.8 mV of undershoot in one sample of 40 at tt_27, 1.08 V.
-# A wider or longer switch MNO leaks more at ff_85, 1.32 V: 2 um by 0.13 um
-# gave 16.4 nA without mismatch, and a longer device leaks more, not less,
-# in this kit (58 nA at 1 um by 0.2 um in the worst sample of 40 at ff_85,
-# 19.6 nA at 0.13 um). Over those samples even this switch passes 10 nA,
-# which signoff/pending lists under boost_dc_hot. The detector diode and
-# mirror are 3 um by 0.75 um: at 2 um by 0.5 um their mismatch and the
-# mirror's drain-voltage error left node m up at DC in one sample of 40 at
-# tt_27, 1.32 V (24.5 nA in MSA, 36.3 dB of PSRR at 10 kHz) once MSA was
-# 4 um wide. Five sink units instead of four hold node m down but slow the
-# trigger, to 118 mV of undershoot on the extracted ldo.
 BOOST_PAIR = Mos(2.0, 1, 1.0)        # arm comparator pair
+BOOST_REST = Mos(0.15, 1, 1.0)       # high-ohmic restore of g2 to vr
+BOOST_REFERENCE = Mos(0.5, 1, 8.0)   # the replica's current from PBIAS
+BOOST_REPLICA_FINGER_UM = 4.0        # finger of the replica diode
+DEGENERATION_UNITS = 4               # rppd units of the switch's degeneration
 
 
-def boost_cell(design, amp):
+def size_degeneration(design, run_dir):
+    """One of the equal rppd units of the switch's degeneration."""
+    target = design["boost"]["rs_kohm"] * 1e3 / DEGENERATION_UNITS
+    per_um, heads = bias.rppd_line(RPPD_W_UM, Path(run_dir) / "rs")
+    length = bias._snap((target - heads) / per_um)
+    if length < 2 * RPPD_W_UM:
+        raise RegulatorError(f"a degeneration unit of {target / 1e3:g} kOhm is shorter than two squares of rppd")
+    value = bias.rppd_resistance("tt_27", RPPD_W_UM, length, Path(run_dir) / "rs_unit")
+    return {"w_um": RPPD_W_UM, "l_um": length, "ohm": value}
+
+
+def limit_size(design, amp):
+    """The current limit, limit_units of unit_tail's width in fingers twice
+    as wide, which keeps the row short."""
+    fingers = max(1, round(design["boost"]["limit_units"] / 2))
+    return Mos(round(2 * amp.unit_tail.w * amp.unit_tail.ng, 4), fingers, amp.unit_tail.l)
+
+
+def replica_size(design):
+    """The replica diode, replica_ratio times the switch's width."""
+    width = BOOST_SWITCH.w * BOOST_SWITCH.ng * design["boost"]["replica_ratio"]
+    fingers = max(1, math.ceil(width / BOOST_REPLICA_FINGER_UM - 1e-9))
+    return Mos(round(width / fingers, 4), fingers, BOOST_SWITCH.l)
+
+
+def boost_cell(design, amp, degeneration):
     """Sizes document of gate_boost, in the bias units of the amplifier."""
     boost = design["boost"]
     n, p = "nmos", "pmos"
@@ -848,27 +888,39 @@ def boost_cell(design, amp):
                  ("inout", "inout", "in", "in", "in", "out", "in"))
     unit_n = amp.unit_tail
 
-    # Bias line
-    cell.mos("MPB", p, "vbb", "PBIAS", "VDD", "VDD", amp.unit_p, "bias")
-    cell.mos("MNB", n, "vbb", "vbb", "VSS", "VSS", unit_n, "bias")
+    # The rows place devices in this order from the left, so the mirror,
+    # the sink and the switch stand at the left end under the coupling MIM,
+    # which keeps node m and the switch's gate short.
 
-    # Detector and the standing sink
+    # Node m, the switch's gate and the pull-down path
+    cell.mos("MPM", p, "m", "det", "VDD", "VDD", BOOST_FAST, "detector", int(boost["mirror_ratio"]))
+    cell.mos("MNSUB", n, "m", "vbb", "VSS", "VSS", BOOST_SINK, "detector", int(boost["sink_units"]))
+    cell.cap("CS", "g2", "m", boost["couple_um"], "coupling")
+    cell.mos("MNP", n, "g2", "vbb", "vr", "VSS", BOOST_REST, "coupling")
+    cell.mos("MNO", n, "pa", "g2", "ps", "VSS", BOOST_SWITCH, "switch")
+    cell.mos("MSA", n, "GATE", "arm", "pa", "VSS", BOOST_ARM, "switch")
+    w_r, l_r = degeneration["w_um"], degeneration["l_um"]
+    ends = ["ps"] + [f"rs{index}" for index in range(1, DEGENERATION_UNITS)] + ["pb"]
+    for index in range(DEGENERATION_UNITS):
+        cell.res(f"RS{index + 1}", ends[index], ends[index + 1], "VSS", w_r, l_r, "degeneration")
+
+    # Detector diode and the bias line
     cell.mos("MPD", p, "det", "det", "VDD", "VDD", BOOST_FAST, "detector")
-    cell.mos("MNS", n, "det", "vbb", "VSS", "VSS", unit_n, "detector")
+    cell.mos("MNS", n, "det", "vbb", "VSS", "VSS", BOOST_SINK, "detector")
     for index in range(int(boost["cdet_units"])):
         cell.cap(f"CD{index + 1}", "det", "VOUT", design["loop"]["cc_unit_um"], "detector")
-    cell.mos("MPM", p, "m", "det", "VDD", "VDD", BOOST_FAST, "detector", int(boost["mirror_ratio"]))
-    cell.mos("MNSUB", n, "m", "vbb", "VSS", "VSS", unit_n, "detector", unit_n.ng * int(boost["sink_units"]))
+    cell.mos("MPB", p, "vbb", "PBIAS", "VDD", "VDD", amp.unit_p, "bias")
+    cell.mos("MNB", n, "vbb", "vbb", "VSS", "VSS", BOOST_SINK, "bias")
 
-    # Pull-down path: arm switch, switch, current limit
-    cell.mos("MSA", n, "GATE", "arm", "pa", "VSS", BOOST_ARM, "switch")
-    cell.mos("MNO", n, "pa", "m", "pb", "VSS", BOOST_SWITCH, "switch")
-    cell.mos("MCL", n, "pb", "vbb", "VSS", "VSS", unit_n, "limit", unit_n.ng * int(boost["limit_units"]))
+    # Replica of the switch, whose voltage the switch's gate rests at
+    cell.mos("MPR", p, "vr", "PBIAS", "VDD", "VDD", BOOST_REFERENCE, "replica")
+    cell.mos("MNR", n, "vr", "vr", "VSS", "VSS", replica_size(design), "replica")
 
-    # Arm comparator, its VREF side wider by arm_ratio
+    # Current limit and arm comparator, its VREF side wider by arm_ratio
+    cell.mos("MCL", n, "pb", "vbb", "VSS", "VSS", limit_size(design, amp), "limit")
+    cell.mos("MAT", n, "ct", "vbb", "VSS", "VSS", BOOST_SINK, "arm")
     cell.mos("MA1", n, "arm", "TAP", "ct", "VSS", BOOST_PAIR, "arm")
     cell.mos("MA2", n, "ad", "VREF", "ct", "VSS", BOOST_PAIR, "arm", int(boost["arm_ratio"]))
-    cell.mos("MAT", n, "ct", "vbb", "VSS", "VSS", unit_n, "arm")
     cell.mos("MAL1", p, "ad", "ad", "VDD", "VDD", amp.unit_p, "arm")
     cell.mos("MAL2", p, "arm", "ad", "VDD", "VDD", amp.unit_p, "arm")
     return cell
@@ -886,6 +938,8 @@ def report_text(report):
              f"divider unit     rppd w {report['divider']['w_um']} um l {report['divider']['l_um']} um, "
              f"{report['divider']['unit_kohm']:.3f} kOhm (R1 one unit, R2 two)",
              f"Rz               rppd w {report['rz']['w_um']} um l {report['rz']['l_um']} um, {report['rz']['ohm'] / 1e3:.3f} kOhm",
+             f"boost Rs         {DEGENERATION_UNITS} x rppd w {report['boost_rs']['w_um']} um l {report['boost_rs']['l_um']} um, "
+             f"{DEGENERATION_UNITS * report['boost_rs']['ohm'] / 1e3:.3f} kOhm",
              f"Cc               {report['cc_units']} units, {report['cc_units'] * report['cc_unit_f'] * 1e12:.3f} pF at tt_27",
              f"CL               {report['cl_units']} units, {report['cl_f'] * 1e12:.3f} pF at tt_27", ""]
     for key in ("pair", "unit_tail", "cascode_p", "cascode_n", "mirror_n", "unit_p", "rail_n", "replica_n",
@@ -965,77 +1019,3 @@ def _plain(value):
 
 if __name__ == "__main__":
     main(sys.argv[1:])
-
-
-# ---------------------------------------------------------------------------
-#  Transient model
-# ---------------------------------------------------------------------------
-
-PASS_GRID_VSG = 0.01     # V, steps of the pass device's current grid
-PASS_GRID_VSD = 0.02
-
-
-def pass_current_function(state, size, vdd):
-    """The pass device's current on a grid of VSG and VSD, interpolated, so
-    that the transient model does not search the tables at every step."""
-    from scipy.interpolate import RegularGridInterpolator
-    top = min(vdd, tables.VOLTAGE_MAX)
-    vsg = np.arange(0.0, top + 1e-9, PASS_GRID_VSG)
-    vsd = np.arange(0.0, top + 1e-9, PASS_GRID_VSD)
-    grid = np.array([[device(state.pmos, size).id(g, d) for d in vsd] for g in vsg])
-    interpolate = RegularGridInterpolator((vsg, vsd), grid)
-
-    def current(gate_drive, drain):
-        return float(interpolate([[min(max(gate_drive, 0.0), top), min(max(drain, 0.0), top)]])[0])
-    return current
-
-
-def boost_elements(design, state, amp, unit, vdd, gate):
-    """gate_boost's detector, switch and peak at one corner, from the tables."""
-    boost = design["boost"]
-    p, n = state.pmos, state.nmos
-    side = design["loop"]["cc_unit_um"]
-    cdet = boost["cdet_units"] * cmim_capacitance(side, side, state.name)
-    vsg = vgs_for(p, BOOST_FAST, unit, None)
-    gm = device(p, BOOST_FAST).gm(vsg, vsg)
-    mirror = boost_mirror_current(design, state, unit, vdd)
-    node = (1 + boost["mirror_ratio"]) * abs(p.total("cgg", BOOST_FAST.w, 1, BOOST_FAST.l, vsg, vsg, 0.0)) + WIRE_F
-
-    # Node m: the switch's gate and the drains of the mirror and the sink
-    vth = n.lookup("vth", BOOST_SWITCH.w, BOOST_SWITCH.l, 0.5, 0.1, 0.0)
-    c_switch = (abs(n.total("cgg", BOOST_SWITCH.w, BOOST_SWITCH.ng, BOOST_SWITCH.l, vth, 0.1, 0.0))
-                + abs(p.total("cjd", BOOST_FAST.w, int(boost["mirror_ratio"]), BOOST_FAST.l, vsg, 0.5, 0.0))
-                + abs(n.total("cjd", amp.unit_tail.w, int(boost["sink_units"]), amp.unit_tail.l, 0.3, 0.5, 0.0))
-                + WIRE_F)
-    arm_node = abs(n.total("cgg", BOOST_ARM.w, BOOST_ARM.ng, BOOST_ARM.l, 0.6, 0.1, 0.0)) + 2 * WIRE_F
-    temperature = kit.corner(state.name).temp + 273.15
-    return {"cdet": cdet, "i_bias": unit, "slope": 1.35 * 8.617e-5 * temperature, "ratio": mirror / unit,
-            "i_sink": boost["sink_units"] * unit, "t_detector": (cdet + node) / gm, "c_switch": c_switch,
-            "v_on": vth, "v_span": 0.3, "i_boost": stack_current(n, gate, vdd, boost["limit_units"] * unit),
-            "t_arm": arm_node * vdd / 2 / unit}
-
-
-def stack_current(table, gate, vdd, limit):
-    """A bound on the boost's pull-down current: each switch, fully on,
-    with the whole pass-gate voltage across it, and the current limit."""
-    arm, switch = device(table, BOOST_ARM), device(table, BOOST_SWITCH)
-    return min(arm.id(vdd, gate), switch.id(vdd, gate), limit)
-
-
-def transient_model(design, state, amp, pass_size, divider, vdd, params):
-    """The transient model of one corner and supply end from the loop elements
-    of its 10 uA case."""
-    from nahwake import transient
-    unit = state.unit(vdd, design["supply"])
-    vout = design["reference"]["vref_active"] * (1 + design["divider"]["r1_over_r2"])
-    side = design["loop"]["cc_unit_um"]
-    gate = pass_gate(state, pass_size, design["load"]["iload_min"] + divider_current(design, state, vout), vdd, vout)
-    elements = boost_elements(design, state, amp, unit, vdd, gate)
-    temperature = kit.corner(state.name).temp + 273.15
-    return transient.Model(
-        vdd=vdd, vout=vout, vref=design["reference"]["vref_active"], r_divider=params.r1 + params.r2,
-        cl=params.cl, cc=params.cc, rz=params.rz, c_gate=params.c1 + params.cgs1, c_bridge=params.cgd1,
-        gma=params.gma, i_amp=amp.tail_units * unit,
-        arm_offset=transient.SLOPE_FACTOR * transient.THERMAL_V * temperature * math.log(design["boost"]["arm_ratio"]),
-        pass_id=pass_current_function(state, pass_size, vdd), **elements)
-

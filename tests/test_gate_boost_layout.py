@@ -49,53 +49,70 @@ def test_cell_draws_every_device(drawn):
     for kind in ("nmos", "pmos"):
         assert sum(name.startswith(kind) for name in placed) == sum(d["kind"] == kind for d in data)
     units = sum(item.size() for item in drawn.cell.each_inst() if layout.cell(item.cell_index).name.startswith("cmim"))
-    assert units == 8
+    assert units == 9
 
 
-def test_mim_area_is_eight_units(drawn):
-    # Eight units of w = l = 10 um:
-    #   area       8 x 10 um x 10 um       = 800 um2, x 1.5 fF/um2  = 1200.0 fF
-    #   perimeter  8 x 2 x (10 um + 10 um) = 320 um,  x 40 aF/um    =   12.8 fF
-    #   coupling capacitor                                          = 1212.8 fF
+def test_mim_area_is_eight_detector_units_and_the_coupling_unit(drawn):
+    # Eight detector units of w = l = 10 um and one coupling unit of 7 um:
+    #   detector  area 8 x 100 um2 = 800 um2, perimeter 8 x 40 um = 320 um
+    #             1.5 fF/um2 x 800 + 40 aF/um x 320  = 1212.8 fF
+    #   coupling  area 49 um2, perimeter 28 um
+    #             1.5 fF/um2 x 49 + 40 aF/um x 28    =   74.62 fF
     mim = region(drawn.cell, MIM)
-    area = mim.area() * 1e-6
-    perimeter = mim.perimeter() * 1e-3
-    assert mim.count() == 8
+    units = sorted(mim.each(), key=lambda polygon: polygon.area())
+    assert mim.count() == 9
+    coupling, detector = units[0], units[1:]
+    assert coupling.area() * 1e-6 == pytest.approx(49.0) and coupling.perimeter() * 1e-3 == pytest.approx(28.0)
+    area = sum(unit.area() for unit in detector) * 1e-6
+    perimeter = sum(unit.perimeter() for unit in detector) * 1e-3
     assert (area, perimeter) == pytest.approx((800.0, 320.0), rel=1e-6)
     assert 1.5 * area + 0.040 * perimeter == pytest.approx(1212.8)
+    assert 1.5 * 49.0 + 0.040 * 28.0 == pytest.approx(74.62)
 
 
-def test_limit_device_has_thirty_fingers(drawn):
+def test_limit_device_has_fifteen_fingers(drawn):
     layout = drawn.cell.layout()
     rows = layout.cell("gate_boost_rows")
-    [limit] = [item for item in rows.each_inst() if layout.cell(item.cell_index).name == "nmos_w23p1_l1_ng30"]
+    [limit] = [item for item in rows.each_inst() if layout.cell(item.cell_index).name == "nmos_w23p1_l1_ng15"]
     area = db.Region(limit.bbox())
     gates = (region(drawn.cell, GATPOLY) & region(drawn.cell, ACTIV) & area).merged()
-    assert gates.count() == 30
-    assert all(gate.bbox().width() == um(1.0) and gate.bbox().height() == um(0.77) for gate in gates.each())
+    assert gates.count() == 15
+    assert all(gate.bbox().width() == um(1.0) and gate.bbox().height() == um(1.54) for gate in gates.each())
 
 
-def test_one_plate_on_each_side_of_the_mim(drawn):
+def test_each_mim_has_its_own_plate_on_each_side(drawn):
     mim = region(drawn.cell, MIM)
     bottom = region(drawn.cell, METAL5)
     top = region(drawn.cell, TOPMETAL1)
     plates = [polygon for polygon in bottom.each() if db.Region(polygon).interacting(mim).count()]
-    assert len(plates) == 1 and (mim - db.Region(plates[0]).sized(-um(0.6))).is_empty()
-    assert top.count() == 1 and (mim - top).is_empty()
+    assert len(plates) == 2 and top.count() == 2
+    for plate in plates:
+        inside = mim & db.Region(plate)
+        assert not inside.is_empty() and (inside - db.Region(plate).sized(-um(0.6))).is_empty()
+    assert (mim - top).is_empty()
+    detector = max(plates, key=lambda polygon: polygon.area())
+    coupling = min(plates, key=lambda polygon: polygon.area())
+    assert (mim & db.Region(detector)).count() == 8 and (mim & db.Region(coupling)).count() == 1
 
 
-def test_detector_climbs_to_the_top_plate_beside_the_mim(drawn):
+def test_detector_and_switch_gate_climb_to_their_top_plates_beside_the_mims(drawn):
+    # One TopVia1 outside the MIMs for the coupling unit's top plate (g2),
+    # then the detector's, right of it and of the coupling plate
     cell = drawn.cell
     outside = region(cell, TOPVIA1) - region(cell, MIM)
-    assert outside.count() == 1
-    spot = outside.bbox()
-    pads = [polygon for polygon in region(cell, METAL5).each() if polygon.bbox().contains(spot.center())]
-    [pad] = pads
-    plate = (region(cell, METAL5) - db.Region(pad)).bbox()
-    assert plate.left - pad.bbox().right >= um(0.6)
-    for pair in (VIA4, METAL4, VIA3, METAL3):
-        assert not (region(cell, pair) & db.Region(spot)).is_empty()
-    assert region(cell, METAL4).bbox().right <= plate.left
+    assert outside.count() == 2
+    spots = sorted((polygon.bbox() for polygon in outside.each()), key=lambda box: box.left)
+    plates = sorted((polygon for polygon in region(cell, METAL5).each()
+                     if db.Region(polygon).interacting(region(cell, MIM)).count()), key=lambda polygon: polygon.bbox().left)
+    coupling, detector = (plate.bbox() for plate in plates)
+    for spot in spots:
+        [pad] = [polygon for polygon in region(cell, METAL5).each() if polygon.bbox().contains(spot.center())]
+        assert pad.bbox().left - coupling.right >= um(0.6)
+        for pair in (VIA4, METAL4, VIA3, METAL3):
+            assert not (region(cell, pair) & db.Region(spot)).is_empty()
+    assert detector.left - spots[1].right >= um(0.6)
+    tops = sorted(region(cell, TOPMETAL1).each(), key=lambda polygon: polygon.bbox().left)
+    assert tops[1].bbox().left - tops[0].bbox().right >= um(1.64)
 
 
 # ---------------------------------------------------------------------------
@@ -155,7 +172,9 @@ def caps(data):
     lambda data: caps(data)[3].update(w=5.0),
     lambda data: caps(data)[3]["pins"].update(minus="VSS"),
     lambda data: caps(data)[0].pop("l"),
-    lambda data: caps(data)[1].update(name="CD1"),
+    lambda data: caps(data)[2].update(name="CD1"),
+    lambda data: caps(data)[0]["pins"].update(plus="det"),
+    lambda data: data["devices"].append(dict(caps(data)[0], name="CS2")),
     lambda data: caps(data)[1].update(name="MPB"),
     lambda data: data["devices"][0]["pins"].update(s="VOUT"),
     lambda data: data["devices"][0].update(kind="nfet"),

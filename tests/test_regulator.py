@@ -210,3 +210,40 @@ def test_amplifier_units_add_up_to_the_sized_devices(sized):
         units = [entry for entry in entries if entry.get("side") == side]
         assert len(units) == regulator.UNITS_A_SIDE[units[0]["role"]]
         assert sum(entry["w"] for entry in units) == pytest.approx(size.w * fingers, abs=1e-9)
+
+
+# ---------------------------------------------------------------------------
+#  Gate boost sizes
+# ---------------------------------------------------------------------------
+def boost_design(**changes):
+    chosen = design.read(GOOD)
+    chosen["boost"] = dict(chosen["boost"], **changes)
+    return chosen
+
+
+@pytest.mark.parametrize("ratio, width, fingers", [(16, 4.0, 4), (3, 3.0, 1), (5, 2.5, 2), (4, 4.0, 1)])
+def test_replica_is_the_switch_times_its_ratio_in_fingers_of_at_most_4_um(ratio, width, fingers):
+    replica = regulator.replica_size(boost_design(replica_ratio=ratio))
+    assert (replica.w, replica.ng, replica.l) == (width, fingers, regulator.BOOST_SWITCH.l)
+    assert replica.w * replica.ng == pytest.approx(ratio * regulator.BOOST_SWITCH.w)
+
+
+def test_limit_is_its_units_in_fingers_twice_as_wide(sized):
+    chosen, _, amp = sized
+    limit = regulator.limit_size(boost_design(limit_units=30), amp)
+    assert limit.ng == 15 and limit.l == amp.unit_tail.l
+    assert limit.w * limit.ng == pytest.approx(30 * amp.unit_tail.w * amp.unit_tail.ng)
+
+
+def test_degeneration_units_add_up_to_rs(tmp_path):
+    unit = regulator.size_degeneration(boost_design(rs_kohm=15.0), tmp_path)
+    total = regulator.DEGENERATION_UNITS * unit["ohm"]
+    # One unit of 3.75 kOhm at 0.5 um wide is about 7 um of rppd (the
+    # committed gate_boost sizes give 7.11 um).
+    assert total == pytest.approx(15e3, rel=0.02)
+    assert 6.0 < unit["l_um"] < 8.0
+
+
+def test_degeneration_shorter_than_two_squares_fails(tmp_path):
+    with pytest.raises(regulator.RegulatorError, match="two squares"):
+        regulator.size_degeneration(boost_design(rs_kohm=1.0), tmp_path)

@@ -19,8 +19,9 @@ def flat_model(**changes):
     amplifier and boost do nothing, so that VOUT follows the capacitors."""
     elements = dict(vdd=1.2, vout=0.9, vref=0.6, r_divider=90e3, cl=10e-12, cc=1e-12, rz=0.0, c_gate=0.1e-12,
                     c_bridge=0.0, gma=1e-12, i_amp=1e-9, cdet=0.0, i_bias=0.5e-6, slope=0.035, ratio=2.0,
-                    i_sink=2e-6, t_detector=100e-9, c_switch=20e-15, v_on=0.45, v_span=0.3, i_boost=0.0,
-                    arm_offset=0.024, t_arm=50e-9, pass_id=lambda vsg, vsd: 20e-6 * min(max(vsg / 0.5, 0.0), 2.0))
+                    i_sink=3e-6, t_detector=100e-9, c_m=15e-15, v_knee=0.12, v_knee_p=0.12, g_out=0.0,
+                    coupling=0.95, t_restore=5e-6, i_limit=0.0, arm_offset=0.024, t_arm=50e-9,
+                    pass_id=lambda vsg, vsd: 20e-6 * min(max(vsg / 0.5, 0.0), 2.0), switch=lambda rise: 0.0)
     elements.update(changes)
     return transient.Model(**elements)
 
@@ -36,9 +37,53 @@ def test_garbled_element_fails(name, value):
         flat_model(**{name: value})
 
 
-def test_pass_current_must_be_a_function():
-    with pytest.raises(transient.TransientError, match="pass_id"):
-        flat_model(pass_id=20e-6)
+@pytest.mark.parametrize("name", ["pass_id", "switch"])
+def test_currents_must_be_functions(name):
+    with pytest.raises(transient.TransientError, match=name):
+        flat_model(**{name: 20e-6})
+
+
+def test_coupling_above_one_fails():
+    with pytest.raises(transient.TransientError, match="coupling"):
+        flat_model(coupling=1.01)
+
+
+# ---------------------------------------------------------------------------
+#  Node m at rest and the offsets
+# ---------------------------------------------------------------------------
+
+def test_node_m_rests_where_the_triode_sink_meets_the_mirror():
+    # The mirror's 2 x 0.5 uA = 1 uA meets the sink's 3 uA x m / 0.12 V at
+    # m = 40 mV; an output conductance of 5 uS adds 5 uS x m, so that
+    # 1 uA = m (25 uA/V + 5 uA/V) and m = 33.3 mV.
+    assert flat_model().rest_of_m() == pytest.approx(0.040, rel=1e-5)
+    assert flat_model(g_out=5e-6).rest_of_m() == pytest.approx(1e-6 / 30e-6, rel=1e-5)
+
+
+def test_node_m_rests_high_where_the_mirror_outruns_the_sink():
+    # 1 uA against a saturated sink of 0.5 uA: the output conductance of
+    # 1 uS carries the other 0.5 uA at m = 0.5 V, which leaves the mirror
+    # 0.7 V, above its 0.12 V of saturation.
+    assert flat_model(i_sink=0.5e-6, g_out=1e-6).rest_of_m() == pytest.approx(0.5, rel=1e-5)
+
+
+@pytest.mark.parametrize("variation, name, expected", [
+    ("detector +", "i_sink", 3e-6 * 1.2), ("detector -", "i_sink", 3e-6 * 0.8),
+    ("arm +", "arm_offset", 0.034), ("arm -", "arm_offset", 0.014)])
+def test_offsets_move_their_element(variation, name, expected):
+    moved = transient.varied(flat_model(), variation, {"detector": 0.2, "arm": 0.010})
+    assert getattr(moved, name) == pytest.approx(expected)
+
+
+def test_an_arm_offset_past_zero_stops_at_zero():
+    moved = transient.varied(flat_model(), "arm -", {"detector": 0.2, "arm": 0.030})
+    assert moved.arm_offset == 0.0
+
+
+@pytest.mark.parametrize("variation, offsets", [("detector +", None), ("gain +", {"detector": 0.1, "arm": 0.01})])
+def test_offsets_missing_or_unknown_fail(variation, offsets):
+    with pytest.raises(transient.TransientError):
+        transient.varied(flat_model(), variation, offsets)
 
 
 @pytest.mark.parametrize("order", [1, -1])
@@ -99,27 +144,30 @@ def test_a_release_that_never_recovers_fails():
 #  Model against a second simulation
 # ---------------------------------------------------------------------------
 
-STEP_DECK = """ldo load step at {corner}, {vdd} V, against the transient model
+# Each edge runs from its own operating point at the maximum step of the
+# load_step bench, 0.2 ns for the rise and 4 ns for the release.
+STEP_DECK = """ldo load {edge} at {corner}, {vdd} V, against the transient model
 {models}
 .temp {temp}
 .include {netlist}
 VDD vdd 0 {vdd}
 VREF vref 0 0.6
 X1 vdd 0 vdd vref vout vout ldo
-IL vout 0 pwl(0 10u 1u 10u 1.1u 1m 5u 1m 5.1u 10u)
+IL vout 0 pwl(0 {start} 0.5u {start} 0.6u {end})
 .nodeset v(vout)=0.9 v(x1.gate)={gate} v(x1.pbias)={pbias}
 .option method=gear
 .control
-tran 1n 9u
-meas tran v0 find v(vout) at=0.99u
-meas tran vmin min v(vout) from=1u to=4.9u
-meas tran vmax max v(vout) from=5u to=8.9u
+tran 1n {stop} 0 {max_step}
+meas tran v0 find v(vout) at=0.49u
+meas tran vmin min v(vout) from=0.5u to={stop}
+meas tran vmax max v(vout) from=0.5u to={stop}
 let undershoot = (v0 - vmin) * 1e3
 let overshoot = (vmax - v0) * 1e3
 print undershoot overshoot
 .endc
 .end
 """
+EDGES = {"undershoot": ("rise", "10u", "1m", "1.5u", "0.2n"), "overshoot": ("release", "1m", "10u", "4.5u", "4n")}
 
 
 @pytest.fixture(scope="module")
@@ -133,14 +181,19 @@ def modelled():
 @pytest.mark.parametrize("corner", ["tt_27", "ss_0"])
 def test_model_step_against_the_netlist(modelled, tmp_path, corner):
     vdd = 1.08
-    deck = STEP_DECK.format(corner=corner, vdd=vdd, models="\n".join(kit.model_lines(corner)),
-                            temp=kit.corner(corner).temp, netlist=ROOT / "build" / "xschem" / "ldo.spice",
-                            gate=vdd - 0.45, pbias=vdd - 0.45)
-    simulated = spice.run(deck, tmp_path / "step", ["undershoot", "overshoot"], steps=200000)
+    simulated = {}
+    for figure, (edge, start, end, stop, max_step) in EDGES.items():
+        deck = STEP_DECK.format(edge=edge, corner=corner, vdd=vdd, models="\n".join(kit.model_lines(corner)),
+                                temp=kit.corner(corner).temp, netlist=ROOT / "build" / "xschem" / "ldo.spice",
+                                gate=vdd - 0.45, pbias=vdd - 0.45, start=start, end=end, stop=stop, max_step=max_step)
+        simulated[figure] = spice.run(deck, tmp_path / edge, [figure], steps=200000)[figure]
     predicted = next(row for row in modelled["steps"]
                      if row["corner"] == corner and row["vdd"] == vdd and row["variation"] == "nominal")
-    assert simulated["undershoot"] == pytest.approx(predicted["undershoot_mv"], rel=0.3)
-    assert simulated["overshoot"] == pytest.approx(predicted["overshoot_mv"], rel=0.25)
+    # At the commit that ran each edge at its bench step, the model gave
+    # 49.3 mV and 152.4 mV at tt_27 against the schematic's 51.7 mV and
+    # 160.3 mV, and 48.3 mV and 156.9 mV at ss_0 against 50.6 mV and 164.7 mV.
+    assert simulated["undershoot"] == pytest.approx(predicted["undershoot_mv"], rel=0.15)
+    assert simulated["overshoot"] == pytest.approx(predicted["overshoot_mv"], rel=0.15)
 
 
 @pytest.mark.parametrize("corner", ["tt_27", "ss_0"])
