@@ -133,6 +133,15 @@ BOOST_NETS    = {"d": "gate", "g": "xbst_arm", "s": "xbst_pa"}
 PROBED        = {"dc": ("vreg_v", "iq_ua", "boost_dc_na"), "load_step": ()}
 PROBE_STEPS   = 200000
 
+# The crossing that the load step keeps as a row (architecture, section
+# 2.1) is ss transistors with bcs passives. signoff's corners move the
+# passives with the transistors, so the crossing bench takes the header of
+# signoff's run at a corner and swaps its resistor and capacitor sections,
+# wcs for bcs and bcs for wcs. Each must stand on one line of the header.
+CROSSED   = {"wcs": "bcs", "bcs": "wcs"}
+PASSIVES  = re.compile(r"^(\.lib \S*/corner(RES|CAP)\.lib) (res|cap)_([a-z]+)$", re.MULTILINE)
+CROSSED_HEADER = "crossed_header.spice"
+
 # A gmin step of the operating point can find a node of the extracted bias
 # resistor chain singular. ngspice then goes on to the next step, and a
 # point that fails in the end prints its own error, so this line alone is
@@ -614,11 +623,28 @@ def probe_deck(bench_text, header, netlist, path):
     return f"* probed bench\n.include {header}\n.include {netlist}\n{text}\n.end\n"
 
 
-def run_probed(bench, deck_path):
+def crossed_header(text):
+    """signoff's header with its resistor and capacitor corners crossed
+    against the transistors (CROSSED)."""
+    found = PASSIVES.findall(text)
+    kinds = sorted(kind for _, kind, _, _ in found)
+    if kinds != ["CAP", "RES"]:
+        raise BenchError(f"the header has {len(found)} resistor and capacitor model lines, not one of each")
+    for _, kind, _, section in found:
+        if section not in CROSSED:
+            raise BenchError(f"the header's {kind} corner {section} has no crossing")
+    return PASSIVES.sub(lambda match: f"{match[1]} {match[3]}_{CROSSED[match[4]]}", text)
+
+
+def run_probed(bench, deck_path, crossing=False):
     try:
         header, netlist, folder = (os.environ[name] for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     except KeyError as error:
         raise BenchError(f"{error.args[0]} is not set") from None
+    if crossing:
+        crossed = Path(folder) / CROSSED_HEADER
+        crossed.write_text(crossed_header(Path(header).read_text()))
+        header = str(crossed)
     path = probe_path(Path(netlist).read_text())
     deck = probe_deck(Path(deck_path).read_text(), header, netlist, path)
     run_folder = Path(folder) / "probed"
@@ -632,6 +658,10 @@ def run_probed(bench, deck_path):
 def main(argv):
     if len(argv) == 3 and argv[0] == "probe" and argv[1] in PROBED:
         for name, value in run_probed(argv[1], argv[2]).items():
+            print(f"{name} = {value:.6g}")
+        return
+    if len(argv) == 2 and argv[0] == "crossing":
+        for name, value in run_probed("load_step", argv[1], crossing=True).items():
             print(f"{name} = {value:.6g}")
         return
     if len(argv) == 3 and argv[0] == "write":
@@ -648,7 +678,8 @@ def main(argv):
         return
     raise SystemExit(f"usage: {GENERATOR} write SIZES.json OUT_DIR\n"
                      f"       {GENERATOR} fit|{'|'.join(TRANSIENTS)} [RUN_FOLDER]\n"
-                     f"       {GENERATOR} probe {'|'.join(PROBED)} DECK")
+                     f"       {GENERATOR} probe {'|'.join(PROBED)} DECK\n"
+                     f"       {GENERATOR} crossing LOAD_STEP_DECK")
 
 
 if __name__ == "__main__":

@@ -515,13 +515,49 @@ def test_probe_deck_moves_the_probe_and_drops_the_cells():
         bench.probe_deck(text.replace(bench.BOOST_CURRENT, "0"), "h", "n", "x1.x0")
 
 
-def probe_command(tmp_path, name, netlist=NETLIST):
-    state = kit.corner("tt_27")
+# ---------------------------------------------------------------------------
+#  Crossing header
+# ---------------------------------------------------------------------------
+MODELS = "/kit/models"
+
+
+def header_text(mos="mos_ss", res="res_wcs", cap="cap_wcs"):
+    return "\n".join([f".lib {MODELS}/cornerMOSlv.lib {mos}", f".lib {MODELS}/cornerMOShv.lib {mos}",
+                      f".lib {MODELS}/cornerRES.lib {res}", f".lib {MODELS}/cornerCAP.lib {cap}",
+                      f".lib {MODELS}/cornerHBT.lib hbt_wcs", f".lib {MODELS}/cornerDIO.lib dio_ss",
+                      ".option seed=1 klu", ".temp 85", ".param vdd=1.08"]) + "\n"
+
+
+def test_crossed_header_swaps_the_passives_and_keeps_the_rest():
+    assert bench.crossed_header(header_text()) == header_text(res="res_bcs", cap="cap_bcs")
+    assert bench.crossed_header(header_text("mos_ff", "res_bcs", "cap_bcs")) == header_text("mos_ff", "res_wcs", "cap_wcs")
+
+
+def test_crossed_header_refuses_a_typical_missing_doubled_or_mismatch_line():
+    with pytest.raises(bench.BenchError, match="no crossing"):
+        bench.crossed_header(header_text("mos_tt", "res_typ", "cap_typ"))
+    with pytest.raises(bench.BenchError, match="not one of each"):
+        bench.crossed_header(header_text().replace(f".lib {MODELS}/cornerRES.lib res_wcs\n", ""))
+    with pytest.raises(bench.BenchError, match="not one of each"):
+        bench.crossed_header(header_text() + f".lib {MODELS}/cornerCAP.lib cap_bcs\n")
+    with pytest.raises(bench.BenchError, match="not one of each"):
+        bench.crossed_header(header_text(res="res_wcs_mismatch"))
+    with pytest.raises(bench.BenchError, match="not one of each"):
+        bench.crossed_header("")
+
+
+def probe_command(tmp_path, name, netlist=NETLIST, action="probe", corner=("tt", "typ", 27)):
+    # The header's lines as signoff writes them at a corner
+    process, passives, temp = corner
+    sections = [("MOSlv", f"mos_{process}"), ("MOShv", f"mos_{process}"), ("RES", f"res_{passives}"),
+                ("CAP", f"cap_{passives}"), ("HBT", "hbt_typ"), ("DIO", f"dio_{process}")]
     header = tmp_path / "header.spice"
-    header.write_text("\n".join(["* tt_27", *kit.model_lines(state), f".temp {state.temp:g}",
-                                 f".param vdd={VDD} iload={ILOAD}"]) + "\n")
+    header.write_text("\n".join([f"* {process} {passives} {temp}",
+                                  *(f".lib {kit.model_file(f'corner{file}.lib')} {section}" for file, section in sections),
+                                  f".temp {temp}", f".param vdd={VDD}", f".param iload={ILOAD}"]) + "\n")
     environment = dict(os.environ, SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path))
-    return subprocess.run([sys.executable, "-m", "benches.ldo_benches", "probe", name, str(BENCHES / f"{name}.spice")],
+    command = [action, name] if action == "probe" else [action]
+    return subprocess.run([sys.executable, "-m", "benches.ldo_benches", *command, str(BENCHES / f"{name}.spice")],
                           cwd=ROOT, capture_output=True, text=True, env=environment)
 
 
@@ -550,3 +586,14 @@ def test_load_step_probe_prints_every_figure(tmp_path):
                                                 "boost_peak_ua"])
     assert 0 < values["undershoot_mv"] < 150
     assert values["boost_peak_ua"] > 1
+
+
+def test_crossing_runs_the_load_step_with_the_crossed_header(tmp_path):
+    done = probe_command(tmp_path, "load_step", action="crossing", corner=("ss", "wcs", 85))
+    assert done.returncode == 0, done.stderr
+    crossed = (tmp_path / bench.CROSSED_HEADER).read_text()
+    libs = [line.split()[-1] for line in crossed.splitlines() if line.startswith(".lib")]
+    assert libs == ["mos_ss", "mos_ss", "res_bcs", "cap_bcs", "hbt_typ", "dio_ss"]
+    assert f".include {tmp_path / bench.CROSSED_HEADER}" in (tmp_path / "probed" / spice.DECK_FILE).read_text()
+    values = spice.parse_measures(done.stdout, ["undershoot_mv", "boost_peak_ua"])
+    assert 0 < values["undershoot_mv"] < 150
