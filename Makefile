@@ -171,9 +171,10 @@ schematic-rows: schematics benches
 	  signoff sim signoff/ldo.toml $$bench --schematic > $(BUILD)/schematic_rows/$$bench.txt || exit 1; \
 	done
 
-# The tests read the tables, the sizes, the generated netlists and the
-# rail's bench model.
-test: $(BUILD)/.setup schematics transient benches $(SRAM)/sram_rail_bench.spice $(SRAM)/sram_rail_wake_bench.spice
+# The tests read the tables, the sizes, the generated netlists, the
+# layouts (tests/test_extracted.py extracts ldo's) and the rail's bench
+# model, so the target builds them all on a fresh clone.
+test: $(BUILD)/.setup schematics transient layouts benches $(SRAM)/sram_rail_bench.spice $(SRAM)/sram_rail_wake_bench.spice
 	$(PYTHON) -m pytest -q tests
 
 clean:
