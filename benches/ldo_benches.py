@@ -35,6 +35,8 @@ DIVIDER_GAIN   = 1.5
 # Operating-point start values below VDD for the pass gate and pbias
 GATE_BELOW_VDD  = 0.45
 PBIAS_BELOW_VDD = 0.45
+BOOST_REST      = 0.15    # V, g2, vr and m of the gate boost at rest
+BOOST_NODES     = ("g2", "vr", "m")
 
 # Loop-gain sweep and fit band
 SWEEP_START_HZ    = 1.0
@@ -147,6 +149,12 @@ CROSSED_HEADER = "crossed_header.spice"
 # point that fails in the end prints its own error, so this line alone is
 # taken as harmless, as signoff takes it in its runs of the other decks.
 SINGULAR_STEP = re.compile(r"^\s*warning:\s+singular matrix:\s+check node \S+\s*$", re.IGNORECASE)
+
+# When Newton, gmin and source stepping all fail, ngspice finds the
+# operating point by a 10 us transient. A node slower than that, such as
+# the boost's g2 on its megohm rest device, is then left unsettled and the
+# figures read from it are wrong, so a probed run that needed it fails.
+TRANSIENT_OP = re.compile(r"^\s*note:\s+transient op started", re.IGNORECASE | re.MULTILINE)
 
 DC_CONTROL = """
 .control
@@ -278,10 +286,21 @@ def schematic(bench, sizes):
     # The kit's rppd model warns of vmax during the operating-point
     # homotopy unless VOUT, the pass gate and pbias start near their values.
     # With EN low the rail rests at 0 V and the gate and pbias at VDD.
+    # The boost's switch gate g2 has no DC path but the rest device MNP,
+    # tens of megohms, to the replica node vr; from a wrong start Newton
+    # can fail there, and ngspice's transient fallback (10 us) leaves g2
+    # unsettled (tt_27, 1.32 V, 1 mA, sample 27 read 18.2 nA of boost
+    # current where the settled point has 1.04 nA). g2, vr and node m
+    # start at their rest near BOOST_REST. The schematic names them
+    # x1.xbst.g2 and the extracted netlist x1.xbst_g2; ngspice ignores a
+    # nodeset on a node that the deck lacks, so both spellings are given.
     if enable == "vdd":
         start = VREF_ACTIVE if isinstance(vref, str) else vref
+        rest = " ".join(f"v(x1.xbst{sep}{node})={BOOST_REST:g}"
+                        for node in BOOST_NODES for sep in (".", "_"))
         nodeset = (f".nodeset v(vout)={start * DIVIDER_GAIN:g} "
-                   f"v(x1.gate)=\\{{vdd-{GATE_BELOW_VDD:g}\\}} v(x1.pbias)=\\{{vdd-{PBIAS_BELOW_VDD:g}\\}}")
+                   f"v(x1.gate)=\\{{vdd-{GATE_BELOW_VDD:g}\\}} v(x1.pbias)=\\{{vdd-{PBIAS_BELOW_VDD:g}\\}} "
+                   + rest)
     else:
         nodeset = ".nodeset v(vout)=0 v(x1.gate)=\\{vdd\\} v(x1.pbias)=\\{vdd\\}"
     lines.append(f'C {{code.sym}} 0 200 0 0 {{name=NODESET only_toplevel=true value="{nodeset}"}}')
@@ -620,6 +639,10 @@ def probe_deck(bench_text, header, netlist, path):
     if BOOST_CURRENT not in text:
         raise BenchError("the bench does not probe the boost")
     text = text.replace(BOOST_CURRENT, f"@n.{path}.nsg13_lv_nmos[ids]")
+    # Keep the boost nodes' nodesets in this netlist's spelling only, as
+    # ngspice warns of a nodeset on a node that the deck lacks.
+    other = "_" if path == BOOST_DEVICE else "."
+    text = re.sub(rf" v\(x1\.xbst{re.escape(other)}\w+\)=\S+", "", text)
     return f"* probed bench\n.include {header}\n.include {netlist}\n{text}\n.end\n"
 
 
@@ -649,6 +672,9 @@ def run_probed(bench, deck_path, crossing=False):
     deck = probe_deck(Path(deck_path).read_text(), header, netlist, path)
     run_folder = Path(folder) / "probed"
     result = spice.simulate(deck, run_folder, PROBE_STEPS, harmless=(SINGULAR_STEP,))
+    if TRANSIENT_OP.search(result.stdout + "\n" + result.stderr):
+        raise BenchError(f"{run_folder}: the operating point converged only by ngspice's transient fallback, "
+                         "which can leave a slow node unsettled")
     figures = spice.parse_measures(result.stdout, list(PROBED[bench]), source=str(run_folder))
     if bench in TRANSIENTS:
         figures.update(transient_figures(bench, run_folder))

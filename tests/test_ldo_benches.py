@@ -215,6 +215,11 @@ def test_benches_are_generated_and_instantiate_ldo():
         assert f"X1 vdd 0 {enable} vref vout {sense} ldo" in lines
         assert any(line.startswith(".nodeset v(vout)=") and "v(x1.gate)=" in line and "v(x1.pbias)=" in line
                    for line in lines)
+        if enable == "vdd":
+            nodeset = next(line for line in lines if line.startswith(".nodeset"))
+            for node in bench.BOOST_NODES:
+                assert f"v(x1.xbst.{node})={bench.BOOST_REST:g}" in nodeset
+                assert f"v(x1.xbst_{node})={bench.BOOST_REST:g}" in nodeset
         assert lines[-1] == ".end"
 
 
@@ -513,6 +518,34 @@ def test_probe_deck_moves_the_probe_and_drops_the_cells():
     assert deck.splitlines()[1:3] == [".include head.spice", ".include cells.spice"]
     with pytest.raises(bench.BenchError):
         bench.probe_deck(text.replace(bench.BOOST_CURRENT, "0"), "h", "n", "x1.x0")
+
+
+def test_probe_deck_keeps_the_boost_nodesets_in_the_netlists_spelling():
+    text = ("** sch_path: dc.sch\n.nodeset v(vout)=0.9 v(x1.xbst.g2)=0.15 v(x1.xbst_g2)=0.15 "
+            "v(x1.xbst_vr)=0.15 v(x1.xbst.vr)=0.15\nX1 vdd 0 vdd vref vout vout ldo\n.control\nop\n"
+            f"let boost_dc_na = {bench.BOOST_CURRENT} * 1e9\n.endc\n**.ends\n")
+    extracted = bench.probe_deck(text, "h", "n", "x1.x0")
+    assert ".nodeset v(vout)=0.9 v(x1.xbst_g2)=0.15 v(x1.xbst_vr)=0.15\n" in extracted
+    schematic = bench.probe_deck(text, "h", "n", bench.BOOST_DEVICE)
+    assert ".nodeset v(vout)=0.9 v(x1.xbst.g2)=0.15 v(x1.xbst.vr)=0.15\n" in schematic
+
+
+@pytest.mark.parametrize("stderr, fails", [
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", False),
+    ("Note: Starting source stepping\nNote: Transient op started\nNote: Transient op finished successfully\n", True),
+])
+def test_a_probed_run_that_needed_the_transient_fallback_fails(tmp_path, monkeypatch, stderr, fails):
+    def simulate(deck, folder, steps, harmless=()):
+        return spice.Result(Path(folder), "vreg_v = 0.9\niq_ua = 25\nboost_dc_na = 1\n", stderr)
+    monkeypatch.setattr(spice, "simulate", simulate)
+    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(NETLIST))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    if fails:
+        with pytest.raises(bench.BenchError, match="transient fallback"):
+            bench.run_probed("dc", BENCHES / "dc.spice")
+    else:
+        assert bench.run_probed("dc", BENCHES / "dc.spice") == {"vreg_v": 0.9, "iq_ua": 25, "boost_dc_na": 1}
 
 
 # ---------------------------------------------------------------------------
