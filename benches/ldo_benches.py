@@ -627,6 +627,13 @@ def probe_path(netlist_text):
     return f"x1.{found[0]}"
 
 
+def boost_nodesets(text, schematic):
+    """The deck with the boost nodes' nodesets in one netlist's spelling
+    only, as ngspice warns of a nodeset on a node that the deck lacks."""
+    other = "_" if schematic else "."
+    return re.sub(rf" v\(x1\.xbst{re.escape(other)}\w+\)=\S+", "", text)
+
+
 def probe_deck(bench_text, header, netlist, path):
     """The bench's top level with the boost probe moved to path, reading
     signoff's header and netlist in place of the schematic's cells."""
@@ -638,11 +645,7 @@ def probe_deck(bench_text, header, netlist, path):
     text = "\n".join(top)
     if BOOST_CURRENT not in text:
         raise BenchError("the bench does not probe the boost")
-    text = text.replace(BOOST_CURRENT, f"@n.{path}.nsg13_lv_nmos[ids]")
-    # Keep the boost nodes' nodesets in this netlist's spelling only, as
-    # ngspice warns of a nodeset on a node that the deck lacks.
-    other = "_" if path == BOOST_DEVICE else "."
-    text = re.sub(rf" v\(x1\.xbst{re.escape(other)}\w+\)=\S+", "", text)
+    text = boost_nodesets(text.replace(BOOST_CURRENT, f"@n.{path}.nsg13_lv_nmos[ids]"), path == BOOST_DEVICE)
     return f"* probed bench\n.include {header}\n.include {netlist}\n{text}\n.end\n"
 
 

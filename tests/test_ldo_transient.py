@@ -50,7 +50,8 @@ def deck(text, corner, netlist=NETLIST, vdd=VDD, iload="0"):
     state = kit.corner(corner)
     text = "\n".join([lines[0], *kit.model_lines(state), f".temp {state.temp:g}",
                       f".param vdd={vdd} iload={iload}", f".include {netlist}", *body]) + "\n"
-    return text.replace("$ROOT", str(ROOT))
+    schematic = bench.probe_path(Path(netlist).read_text()) == bench.BOOST_DEVICE
+    return bench.boost_nodesets(text, schematic).replace("$ROOT", str(ROOT))
 
 
 def bench_text(name):
