@@ -108,7 +108,7 @@ time on both cores.
      - 16
      - 43.6 CPU-min of bench runs on the extracted ldo in the 2-core run
        (section 4), with the retention, array, mode_change and dc_boost
-       cases
+       cases (dc_boost is since merged into dc, section 5)
    * - enable with the full array at tt_27, once
      - 2
      - about 1 CPU-min, in ``make test``
@@ -346,3 +346,115 @@ two commits. The 90 enable runs took 8.6 CPU-minutes at 2 ns and 4.2 at
 than 0.1% (settle 1.3376 us at 2 ns and 1.3376 us at 8 ns in its worst
 sample, settle_corners 1.7844 us and 1.7840 us, mode_change 0.68905% in
 both).
+
+6. Budget from the 38.0-minute run
+==================================
+
+The budget starts from the 2-core run of section 4 with the four boost_dc
+rows: 38.0 minutes in all, of which 56.6 CPU-minutes of bench runs. Since
+then the dc_boost runs are merged into dc, the load step runs its two edges
+at converged steps, enable and mode_change run at 8 ns, the load step's
+crossing (ss_85 with bcs passives, 1.08 V) is one more run of its own bench,
+and ``make transient`` adds the detector's and the arm's offsets at three
+sigma to the boost's variations.
+
+With the replica-rested switch of gate_boost, the load step at ss_85 and
+1.08 V on the extracted ldo dips 88.77 mV at the bench's 0.2 ns step and
+88.81 mV at 0.1 ns, with a boost peak of 11.50 uA and 11.52 uA. Both come
+from runs of a rise deck written apart from the project's benches, on the
+extracted netlist of the commit whose decks keep the boost nodes' nodesets
+in their netlist's spelling, with the kit's ss sections at 85 C and Gear
+integration. The load_step bench gives 88.76 mV in the CI run below.
+
+A 2-core CI run (``taskset -c 0,1``, an empty HOME, a fresh clone) on the
+commit whose decks keep the boost nodes' nodesets in their netlist's
+spelling took 2330 s (38.8 minutes) and ended in SIGNOFF OPEN with only the
+two startup rows open. The parts are listed below beside the 38.0-minute
+run where it gave them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 18 18 40
+
+   * - Part
+     - 38.0-minute run (s)
+     - This run (s)
+     - Change
+   * - tables to benches
+     - not kept
+     - 560
+     - ``make transient`` took 332 s, with the offsets at three sigma
+   * - tests
+     - not kept
+     - 118
+     - 808 cases
+   * - signoff
+     - 1816
+     - 1652
+     - the merge and the converged load step
+   * - total
+     - 2280
+     - 2330
+     -
+
+The bench runs of the same run are given below in CPU-minutes, counted from
+the time stamps of each run folder as in section 4. The runs column is this
+run's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 18 18
+
+   * - Bench
+     - Runs
+     - 38.0-minute run (CPU-min)
+     - This run (CPU-min)
+   * - dc
+     - 421
+     - not kept
+     - 8.6
+   * - dc_boost
+     - 0
+     - 8.2
+     - 0 (merged into dc)
+   * - stb, four benches
+     - 540
+     - 11.1 (stb alone)
+     - 18.5
+   * - psrr
+     - 180
+     - not kept
+     - 2.5
+   * - load_step
+     - 90
+     - 13.6
+     - 18.6
+   * - load_step_crossing
+     - 1
+     - 0
+     - 0.2
+   * - enable
+     - 90
+     - not kept
+     - 3.8
+   * - mode_change
+     - 10
+     - not kept
+     - 0.5
+   * - bias
+     - 5
+     - not kept
+     - 0.0
+   * - total
+     - 1337
+     - 56.6
+     - 52.7
+
+The run leaves 21.2 minutes of the 60-minute limit, about 42 CPU-minutes
+on 2 cores. The parts still to come were costed in the plan at 14 to 23
+CPU-minutes for the readback on the schematic cell (28 to 46 with the
+extracted cell), 13 for the start-up toggles, about 12 for the no_startup
+fault's rerun and about 1 for the toggles on the extracted ldo. The
+readback on the schematic cell, the toggles and the fault fit with the
+lower readback figure. The extracted cell and the prediction study do not,
+unless ``make transient`` or the load step gets cheaper first.

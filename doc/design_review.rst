@@ -9,12 +9,12 @@ Design review
 1. Findings
 ===========
 
-The findings below come from the design review of the plan, which was held
-before design work, and each of them changed the plan. The table below gives,
-for every finding, the case that fails, its severity, the fix, and the test or
-run that covers it. A finding
-whose part is not built yet names the step of the order of work that adds its
-coverage and is marked open.
+Findings R1 to R18 come from the design review of the plan before design
+work, and R19 to R23 from the review of its measured-margins change, made
+after the first drawn block. Each of them changed the plan. The table below
+gives, for every finding, the case that fails, its severity, the fix, and the
+test or run that covers it. A finding whose part is not built yet names the
+step of the order of work that adds its coverage and is marked open.
 
 .. list-table::
    :header-rows: 1
@@ -31,25 +31,27 @@ coverage and is marked open.
      - high
      - ``gate_boost`` pulls the pass gate down while VOUT falls, sized with a
        time-domain model at every corner.
-     - Covered on the extracted ldo: the load_step bench runs the undershoot
-       row and its twin undershoot_corners on the extracted netlist of the
-       drawn ``ldo``. In ``signoff run signoff/ldo.toml`` on the commit that
-       made gate_boost's detector 3 um by 0.75 um the worst sample is 86.7 mV
-       (tt_27, 1.08 V, sample 3) and the worst corner 83.0 mV (ss_85, 1.08 V).
-       ``make schematic-rows`` on the same commit gives 86.9 mV and 75.0 mV on
-       the schematic. Of the 8.0 mV that extraction adds at ss_85, the
-       extracted ``gate_boost`` alone gives 4.2 mV and all seven extracted
-       subcells 5.2 mV, in runs of that corner's schematic deck with the
-       subcells' extracted netlists put in. The wiring capacitance that
-       extraction finds on gate, tap and VOUT, added alone, gives 0.2 mV, and
-       the rest comes with the top-level wiring. The arm switch is 4 um wide
-       and the detector 3 um by 0.75 um for the drawn block: with a 2 um arm
-       switch and a 2 um by 0.5 um detector the extracted worst sample was
-       95.8 mV. ``make transient`` runs the tool's time-domain model at every
-       corner with the boost's threshold, response and peak moved 25% each way
-       (84.1 mV at worst, ss_85, 1.08 V, threshold +25%), and
-       ``tests/test_transient.py`` holds its undershoot within 30% and its
-       overshoot within 25% of a netlist transient at tt_27 and ss_0.
+     - Covered on the extracted ldo: the load_step bench runs the rise and
+       the release as two transients from their own operating points, at
+       0.2 ns and 4 ns, steps that a run at half of each confirms within 1%
+       (CI time, sections 5 and 6). In ``signoff run signoff/ldo.toml`` on the commit whose decks keep the boost nodes' nodesets in their netlist's spelling the
+       project row undershoot gives 81.5 mV at worst over the samples
+       (tt_27, 1.08 V, sample 9), undershoot_corners 88.8 mV (ss_85, 1.08
+       V) and undershoot_crossing 84.9 mV (ss_85 with bcs passives, 1.08 V),
+       against 90 mV. In ``signoff run signoff/ldo.toml`` on the commit that made gate_boost's detector 3 um by 0.75 um, at the former 2 ns step, the first two
+       gave 86.7 mV and 83.0 mV. The switch MNO (1 um by 0.13 um) takes its
+       gate from node m through a coupling MIM (R20), and a 15 kOhm
+       degeneration damps the boost's ring (section 3.1). The wiring on node
+       m (8.0 fF) and on the switch gate (5.0 fF) costs about 23 mV at
+       ss_85: runs of the rise deck with those capacitances taken out of the
+       extracted netlist dip 65.6 mV. The target of 80 mV at the worst
+       sample and corner is not met (``brief:boost:undershoot_80``). ``make
+       transient`` runs the tool's time-domain model at every corner with
+       the boost's threshold, response and peak moved 25% each way and the
+       detector's and the arm's offsets at three sigma (69.7 mV at worst,
+       ss_85, 1.32 V, threshold +25%), and ``tests/test_transient.py`` holds
+       its undershoot and overshoot within 15% of the load_step bench's two
+       edges on the netlist at tt_27 and ss_0.
    * - R2
      - With the SRAM idle the pass device carries about 2 uA, the second pole
        falls below the unity-gain frequency and the margin is near 0 degrees.
@@ -178,15 +180,17 @@ coverage and is marked open.
        release in 100 ns and prints release_recover_us, the time until VOUT is
        back within 2% of its set point and stays there for 1 us. The project
        rows release_recover and release_recover_corners hold it at 2 us. In
-       ``signoff run signoff/ldo.toml`` on the commit that made gate_boost's
-       detector 3 um by 0.75 um the worst figures are 0.53 us over the samples
-       (tt_27, 1.32 V, sample 16) and 0.41 us over the corners (ss_0, 1.08 V),
-       and on the schematic, in ``make schematic-rows`` on the same commit,
-       0.61 us (tt_27, 1.32 V, sample 14) and 0.39 us (ss_85, 1.08 V). The
-       recovery ends where a slow tail crosses the band's edge, so the worst
-       sample moves with small changes of the tail: sample 14 gives 0.35 us on
-       the extracted ldo. The tool's model runs the release at every corner
-       with the arm comparator's lag.
+       ``signoff run signoff/ldo.toml`` on the commit whose decks keep the boost nodes' nodesets in their netlist's spelling the worst figures are 0.87 us over the samples (tt_27, 1.32 V,
+       sample 5) and 0.75 us over the corners (ss_85, 1.32 V), against 0.53
+       us and 0.41 us in ``signoff run signoff/ldo.toml`` on the commit that made gate_boost's detector 3 um by 0.75 um. The boost still acts after the release,
+       though only weakly. As VOUT falls back from its overshoot, det falls
+       below its rest and lifts node m, the arm switch is on again once the
+       tap is within about 30 mV of VREF, and MSA draws about 1.2 uA from the
+       pass gate for about 0.7 us (ss_85, 1.32 V, in a run of the release
+       deck on the extracted netlist). The pass device then carries about
+       the load, and VOUT's return slows. With MSA's gate held at VSS the
+       same run recovers in 0.29 us against 0.75 us. The tool's model runs
+       the release at every corner with the arm comparator's lag.
    * - R12
      - A rest transconductance of the pull-down adds a capacitance beside Cc
        and masks cc_half.
@@ -257,43 +261,33 @@ coverage and is marked open.
        3 dB of predicted margin.
      - Covered in part: the loop model predicts PSRR at 10 kHz at every corner
        and load, and Rz lets a smaller Cc raise the unity-gain frequency. The
-       psrr bench measures the row on the extracted ldo: 41.4 dB at worst over
-       the samples (tt_27, 1.08 V, 1 mA, sample 33) and 40.4 dB over the
-       corners (ss_85, 1.08 V, 1 mA) in ``signoff run signoff/ldo.toml`` on
-       the commit that made gate_boost's detector 3 um by 0.75 um, against
-       42.2 dB and 41.0 dB on the schematic in ``make schematic-rows`` on the
-       same commit.
+       psrr bench measures the row on the extracted ldo: 40.8 dB at worst over
+       the samples (tt_27, 1.08 V, 1 mA, sample 31) and 40.3 dB over the
+       corners (ss_85, 1.08 V, 1 mA) in ``signoff run signoff/ldo.toml`` on the commit whose decks keep the boost nodes' nodesets in their netlist's spelling, against 41.4 dB and 40.4 dB
+       in ``signoff run signoff/ldo.toml`` on the commit that made gate_boost's detector 3 um by 0.75 um. In a CI run before the benches gave the boost's nodes
+       their rest as nodesets, sample 27 at tt_27, 1.32 V and 1 mA read 37.5
+       dB, because its operating point came from ngspice's transient
+       fallback with the switch gate g2 unsettled (R17).
    * - R17
      - A static boost threshold switches on at DC in some samples.
      - high
      - A trigger through a coupling capacitor, armed by the tap below VREF.
-     - Covered in part: ``gate_boost`` is in the ldo schematic. The dc_boost
-       bench prints the drain current of MSA at the operating point, held
-       below 10 nA by the project rows boost_dc (ss_0, 1 mA, 40 samples),
-       boost_dc_corners (every corner, 10 uA and 1 mA), boost_dc_typical
-       (tt_27, 10 uA and 1 mA, 40 samples) and boost_dc_hot (ff_85, the same).
-       On the extracted ldo, in ``signoff run signoff/ldo.toml`` on the commit
-       that made gate_boost's detector 3 um by 0.75 um, boost_dc gives 0.13 nA
-       at worst (ss_0, 1.32 V, sample 17) and boost_dc_corners, then at 1 mA
-       alone, 6.61 nA (ff_85, 1.32 V); on the schematic, in ``make
-       schematic-rows`` on the same commit, 0.68 nA and 6.62 nA. In ``signoff
-       sim signoff/ldo.toml dc_boost`` on the extracted ldo, on the commit
-       that added boost_dc_typical, that row gives 1.48 nA at worst (tt_27,
-       1.32 V, 10 uA, sample 17) and boost_dc_corners 8.45 nA (ff_85, 1.32 V,
-       10 uA), and with ``--schematic`` on the same commit 5.81 nA (sample 14)
-       and 8.43 nA. Over 40 samples at ff_85 (``--corner ff_85 --samples 40``)
-       it reaches 19.6 nA on the extracted ldo and 32.4 nA on the schematic,
-       at 1.32 V and 10 uA: the arm switch is on at DC and node m sits near 78
-       mV, so MNO conducts in weak inversion at 85 C. The project row
-       boost_dc_hot holds this case and is not met (``signoff/pending``). The
-       detector diode and mirror are 3 um by 0.75 um. With 1 um by 0.3 um
-       devices one sample of 40 at tt_27 left the mirror above the sink at DC
-       (20.2 nA in the dc_boost bench, and 25.7 dB of PSRR at 10 kHz). With 2
-       um by 0.5 um devices and the 4 um arm switch of the drawn block, sample
-       27 at tt_27 and 1.32 V did so on the extracted ldo (24.5 nA, and 36.3
-       dB of PSRR at 10 kHz). Five sink units in place of four hold node m
-       down but slow the trigger, to 118 mV of undershoot on the extracted
-       ldo.
+     - Covered: the dc bench prints the drain current of MSA at the
+       operating point beside vreg_v and iq_ua, held below 10 nA by the
+       project rows boost_dc (ss_0, 1 mA, 40 samples), boost_dc_corners
+       (every corner, 10 uA and 1 mA), boost_dc_typical (tt_27, 10 uA and 1
+       mA, 40 samples) and boost_dc_hot (ff_85, the same). In ``signoff run signoff/ldo.toml`` on the commit whose decks keep the boost nodes' nodesets in their netlist's spelling they give
+       1.29 nA, 4.60 nA, 3.28 nA and 8.59 nA at worst. boost_dc_hot gave
+       19.6 nA with the former switch, whose gate sat on node m. The arm
+       switch is on at DC, and the switch MNO's gate now rests at a replica's
+       voltage (R20). The benches start g2, its replica node vr and node m at
+       their rest as nodesets, and a probed run whose operating point needed
+       ngspice's transient fallback fails: in a CI run without them, sample
+       27 at tt_27, 1.32 V and 1 mA fell back, the 10 us fallback left g2 at
+       0.27 V against 0.16 V settled, and the row read 18.2 nA where the
+       settled point gives 1.04 nA. The same sample's 24.5 nA with the
+       former 2 um by 0.5 um detector may have had the same cause, and was
+       not rerun.
    * - R18
      - The tail is squeezed in retention at ss_0.
      - low
@@ -304,6 +298,71 @@ coverage and is marked open.
        its margin in retention (16 mV at ss_0 and 1.32 V, the least). The
        project row phase_margin_retention runs stb in retention at every
        corner.
+   * - R19
+     - The sampled undershoot row can fail at a converged step: the worst
+       samples at tt_27 and 1.08 V dipped 82.4 mV to 87.7 mV at 0.1 ns, and a
+       target of 80 mV at the worst corner leaves out the 16 mV that mismatch
+       adds.
+     - high
+     - The boost is chosen by the worst sample at a converged step, the
+       transient model adds the arm's and the detector's offsets at three
+       sigma, and the crossings run again at the converged step.
+     - Covered in part: the load_step bench runs the rise at a 0.2 ns maximum
+       step, which a run at 0.1 ns confirms within 1% (CI time, sections 5
+       and 6), and undershoot runs over 40 samples. In ``signoff run signoff/ldo.toml`` on the commit whose decks keep the boost nodes' nodesets in their netlist's spelling the worst
+       sample dips 81.5 mV (tt_27, 1.08 V, sample 9) and the worst corner 88.8 mV (ss_85, 1.08 V). The crossing of ss
+       transistors with bcs passives at 85 C and 1.08 V is the project row
+       undershoot_crossing (at most 90 mV), run by the load_step_crossing
+       bench: 84.9 mV in the same run. ``make transient`` adds the detector's
+       and the arm's offsets at 3 sigma to the boost's threshold (69.7 mV at
+       worst, ss_85, 1.32 V, threshold +25%). The target of 80 mV is not met
+       (``brief:boost:undershoot_80``), and the crossings outside CI are not
+       rerun (``brief:study:crossings``).
+   * - R20
+     - Both cures for the boost's hot leakage slow the pull-down: an arm
+       switch held off at DC trips about 9 mV below VREF and starts the
+       pull-down at least 9 ns later, and a stacked pull-down lowers the peak.
+     - high
+     - The rest point is kept at tt and the cold corners and only the hot
+       leakage is removed; boost_dc_hot stays listed rather than traded
+       against the binding undershoot.
+     - Covered: the switch MNO (1 um by 0.13 um) takes its gate g2 from node m
+       through a 7 um by 7 um MIM, and g2 rests through the 0.15 um by 1 um
+       NMOS MNP at the voltage of a diode replica 16 times MNO's width, fed
+       from PBIAS by a 0.5 um by 8 um PMOS. MNO's rest current so follows the
+       replica's over temperature, and node m's DC level no longer reaches the
+       switch. In ``signoff run signoff/ldo.toml`` on the commit whose decks keep the boost nodes' nodesets in their netlist's spelling boost_dc_hot gives 8.59 nA at worst (ff_85, 1.32 V, 10 uA, sample 26) beside undershoot's
+       81.5 mV (tt_27, 1.08 V, sample 9). The arm switch still rests on at DC.
+   * - R21
+     - A peak limit made of bias units spans a factor of 2 over the corners,
+       and 15 uA at ss_0 gives 30 uA at ff_85.
+     - high
+     - A peak limit that does not follow the constant-gm unit, for example
+       VREF across an rppd unit.
+     - Open: the peak is set by MNO with a 15 kOhm rppd degeneration (four
+       units of 0.5 um by 7.11 um), below the limit of the sink MCL (23.1 um
+       by 1 um on the bias node vbb). It spans 8.6 uA (ss_0, 1.08 V) to 13.9 uA (ff_85, 1.32 V) over the corners and samples in ``signoff run signoff/ldo.toml`` on the commit whose decks keep the boost nodes' nodesets in their netlist's spelling,
+       below the 15 uA to 20 uA of architecture 4.4 (``brief:boost:peak``).
+       release_recover_corners gives 0.75 us at worst (ss_85, 1.32 V) in the same run.
+   * - R22
+     - The CI budget started from a 29.9-minute run with 57 CPU-minutes of
+       benches, which 2 cores cannot give in that time.
+     - medium
+     - The budget starts from the 38.0-minute run with the four boost_dc
+       rows, every new bench and fault is costed before it lands, and the
+       boost_dc runs are merged.
+     - Covered: CI time, section 6, starts from the 38.0-minute run and
+       gives each change since, with the 2-core CI run of that commit (38.8 minutes).
+   * - R23
+     - The start-up row is judged only on a load model, which can hide a
+       block that reaches its bias point late, and ss_85 is not checked.
+     - medium
+     - The model is held against the extracted ldo once at all five corners,
+       the start-up is sized so that the model reaches the bias point by 0.45
+       us, and a project row runs the toggles on the extracted ldo at ss_0
+       and ss_85 with 1.08 V.
+     - Open, step 6: the startup bench and the row on the extracted ldo
+       (``brief:case:startup_extracted``).
 
 2. Cases of the second plan review
 ==================================
@@ -389,3 +448,53 @@ The sizing tool chose Cc over all four cases at every corner and supply end
 as 11 units of 0.152 pF (1.67 pF), with 50.4 degrees predicted at its worst
 case (ss_85, 1.32 V, retention with the array). At ff_85 and 1.32 V it
 predicts 57.6 and 51.1 degrees for the two array cases.
+
+3. Transients of the load step and of enable
+============================================
+
+3.1 Ringing during the load edge
+--------------------------------
+
+At a converged step VOUT rang during the 100 ns edge of the load step,
+near 75 MHz with the former boost. The ring is the boost's own loop: a fall
+of VOUT pulls det down through Cdet, MPM lifts node m, the coupling MIM
+lifts g2, MNO and MSA pull the pass gate down, and the pass device lifts
+VOUT again. The runs below are rises of the load_step deck on the extracted
+ldo at ss_85 and 1.08 V with a 0.2 ns maximum step, with VOUT's successive
+swings about its trend read from the saved wave.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 48
+
+   * - Variant
+     - Frequency
+     - Successive swings of VOUT (mV)
+   * - MSA's gate held at VSS (boost open)
+     - none
+     - no ring, a monotonic fall of 177.7 mV by 144 ns
+   * - no degeneration (R_s = 0)
+     - 65 MHz
+     - 77, 64, 57, 46, 39, 32
+   * - R_s = 15 kOhm (the drawn block)
+     - 57 MHz
+     - 68, 46, 35, 23, 15.5, 10, 5
+
+With the boost open the ring is gone, so it is not a loop of the pass gate
+through Cc and Rz. The 15 kOhm degeneration of MNO (four rppd units) lowers
+the gain of the boost's loop, and the swings then fall by about a third
+each half period. A 7.5 kOhm degeneration gave swings between those of the
+two rows.
+
+3.2 Dip of VOUT after EN
+------------------------
+
+At ss_0 and 1.08 V, with the rail's wake model on VOUT, the enable bench
+shows VOUT at -43.9 mV 1.03 us after EN on the schematic. The amplifier
+pulls the pass gate down from 1.081 V to 0.715 V before the pass device
+conducts, and Cc couples that fall onto VOUT. A hand calculation gives the
+same dip: 0.366 V x 1.668 pF / (1.668 + 10.357 + 0.681 + 1.213) pF =
+43.9 mV, with Cc, CL, the rail capacitance and Cdet. The array's junction
+to the substrate is then forward biased by 44 mV. The kit's diode model
+(dantenna, 1000 um2, dio_ss at 0 C) conducts 0.13 pA at that bias, and
+1.5 nA only at 0.48 V, so the dip needs no mend.
