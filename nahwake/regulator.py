@@ -471,15 +471,19 @@ def size_divider(design, run_dir):
     return {"w_um": RPPD_W_UM, "l_um": length, "unit_kohm": unit / 1e3}
 
 
-def size_rz(design, run_dir):
-    """Rz in series with Cc as one rppd unit."""
-    target = design["loop"]["rz_kohm"] * 1e3
-    per_um, heads = bias.rppd_line(RPPD_W_UM, Path(run_dir) / "rz")
+def rppd_unit(target, run_dir, name, label):
+    """One rppd unit of the target resistance at tt_27."""
+    per_um, heads = bias.rppd_line(RPPD_W_UM, Path(run_dir) / name)
     length = bias._snap((target - heads) / per_um)
     if length < 2 * RPPD_W_UM:
-        raise RegulatorError(f"Rz = {target / 1e3:g} kOhm is shorter than two squares of rppd")
-    value = bias.rppd_resistance("tt_27", RPPD_W_UM, length, Path(run_dir) / "rz_unit")
+        raise RegulatorError(f"{label} of {target / 1e3:g} kOhm is shorter than two squares of rppd")
+    value = bias.rppd_resistance("tt_27", RPPD_W_UM, length, Path(run_dir) / f"{name}_unit")
     return {"w_um": RPPD_W_UM, "l_um": length, "ohm": value}
+
+
+def size_rz(design, run_dir):
+    """Rz in series with Cc as one rppd unit."""
+    return rppd_unit(design["loop"]["rz_kohm"] * 1e3, run_dir, "rz", "Rz")
 
 
 # ---------------------------------------------------------------------------
@@ -858,12 +862,7 @@ DEGENERATION_UNITS = 4               # rppd units of the switch's degeneration
 def size_degeneration(design, run_dir):
     """One of the equal rppd units of the switch's degeneration."""
     target = design["boost"]["rs_kohm"] * 1e3 / DEGENERATION_UNITS
-    per_um, heads = bias.rppd_line(RPPD_W_UM, Path(run_dir) / "rs")
-    length = bias._snap((target - heads) / per_um)
-    if length < 2 * RPPD_W_UM:
-        raise RegulatorError(f"a degeneration unit of {target / 1e3:g} kOhm is shorter than two squares of rppd")
-    value = bias.rppd_resistance("tt_27", RPPD_W_UM, length, Path(run_dir) / "rs_unit")
-    return {"w_um": RPPD_W_UM, "l_um": length, "ohm": value}
+    return rppd_unit(target, run_dir, "rs", "a degeneration unit")
 
 
 def limit_size(design, amp):
