@@ -37,11 +37,12 @@ The Python packages are numpy, scipy, sympy, klayout and pytest, all from PyPI (
 |---|---|
 | `nahwake/` | the package: kit facts, ngspice runner, tables, design file, bias and regulator sizing, loop model, xschem writer |
 | `nahwake/layout/` | klayout.db primitives and cells, one cell per file |
+| `nahwake/rules/` | the LU.b and wide-metal checks of a cell in a GDS |
 | `designs/ldo.toml` | the design inputs |
 | `xschem/` | generated schematics and symbols, copied from `build/xschem` by `make xschem` |
 | `benches/` | testbench schematics with their writers, copied from `build/benches` by `make xschem` |
 | `signoff/` | `ldo.toml`, the locked limits and `pending` |
 | `tests/` | pytest, with `cases/`, `fixtures/` and `faults/` |
-| `doc/` | design review table, gm/ID tables, sizes files, SRAM rail model and CI time |
+| `doc/` | design review table, gm/ID tables, sizes files, SRAM rail model, layout rule checks and CI time |
 
 Everything is built into `build/`, which is never committed.
