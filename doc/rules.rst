@@ -192,6 +192,12 @@ its two edges. Such a pair is never nearer than the line between, so the
 reported space is unchanged, but it can add a violation where the line
 between is itself too close over a run too short for the rule.
 
+The kit's DRC deck flags an N+ area under LU.b only where no part of it
+touches the tie grown by 20 um in octagon steps, so it passes an area
+whose far corner alone is beyond 20 um, which this check fails. On two
+0.5 um Metal2 lines 0.2 um apart, run flat, the deck reports M2.b but not
+M2.e, and this check reports M2.e.
+
 The 1 nm gap that the kit's deck cuts around DigiSub is not removed from
 the substrate, and a tie needs no contact, as in the deck. TopMetal1 has no
 wide-line rule in the kit and is not checked.
