@@ -16,7 +16,7 @@ SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
 NETLISTS        = $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice)
 
-.PHONY: all setup tables tables-accuracy sizes schematics transient layouts benches sram-cell sram-array sram-rail sram-cost signoff schematic-rows test xschem clean
+.PHONY: all setup tables tables-accuracy sizes schematics transient layouts rules benches sram-cell sram-array sram-rail sram-cost signoff schematic-rows test xschem clean
 
 all: signoff
 
@@ -73,6 +73,12 @@ layouts: $(foreach cell,$(LAYOUT_CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/sampl
 $(BUILD)/samples/.done: $(BUILD)/.setup $(wildcard nahwake/layout/*.py)
 	$(PYTHON) -m nahwake.layout.samples $(BUILD)/gds $(BUILD)/samples
 	touch $@
+
+# LU.b and the wide-metal spaces on the GDS of every cell that the sign-off
+# configuration lists; a violation fails the target.
+rules: layouts
+	$(PYTHON) -m nahwake.rules.cells signoff/ldo.toml > $(BUILD)/rules.txt; \
+	  status=$$?; cat $(BUILD)/rules.txt; exit $$status
 
 # Every subcell is drawn from its own sizes file by the module of its name.
 $(BUILD)/gds/%.gds: $(BUILD)/sizes/%.json $(wildcard nahwake/layout/*.py)
@@ -159,7 +165,7 @@ xschem: schematics $(BUILD)/benches/bias.sch $(foreach bench,$(LDO_BENCHES),$(BU
 #  Sign-off and tests
 # ---------------------------------------------------------------------------
 
-signoff: schematics layouts benches $(SRAM)/sram_rail_bench.spice $(SRAM)/sram_rail_wake_bench.spice
+signoff: schematics layouts rules benches $(SRAM)/sram_rail_bench.spice $(SRAM)/sram_rail_wake_bench.spice
 	signoff run signoff/ldo.toml
 
 # The rows on the schematic of ldo, beside signoff's rows on its extracted

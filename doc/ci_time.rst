@@ -458,3 +458,12 @@ fault's rerun and about 1 for the toggles on the extracted ldo. The
 readback on the schematic cell, the toggles and the fault fit with the
 lower readback figure. The extracted cell and the prediction study do not,
 unless ``make transient`` or the load step gets cheaper first.
+
+7. Own rule checks
+==================
+
+``make rules`` checks LU.b and the wide-metal spaces on the 16 cells'
+GDS in about 0.3 s, and the two layout faults, each a patch, a rebuild of
+two GDS and a rerun of the check in a copy of the project, took 3 s
+together in ``signoff run signoff/ldo.toml --only faults`` on the commit
+that adds them to CI. Neither moves the budget of section 6.

@@ -156,26 +156,38 @@ def pair(metal, wide, length, space, neighbour, side="right", run=None):
     return shapes, middle
 
 
+def measured(tmp_path, capsys, shapes, count):
+    """The wide-metal check's figures on shapes, with its exit status and
+    violation count held to count."""
+    path = write(tmp_path / "pair.gds", shapes)
+    result, out, err = run(wide_metal, capsys, path)
+    assert result == (1 if count else 0), out + err
+    found = figures(out)
+    assert found["wide_metal_violations"] == str(count)
+    return found
+
+
 def place(point):
     return f"{point.x:.3f} {point.y:.3f}"
 
 
 # A 0.31 um line is wide on Metal1 (above 0.3 um), so its 0.22 um rule
-# holds beside a 0.2 um neighbour over a 5 um run.
+# holds beside a 0.2 um neighbour over a 5 um run, and 0.40 um is wide on
+# Metal3 (above 0.39 um), so 0.24 um holds. margin = space - rule.
+@pytest.mark.parametrize("metal, name, width, rule, label", [
+    (METAL1, "Metal1", 0.31, 0.22, "M1.e"),
+    (METAL3, "Metal3", 0.40, 0.24, "M3.e"),
+])
 @pytest.mark.parametrize("side", sorted(SIDES))
-@pytest.mark.parametrize("space, count", [(0.21, 1), (0.22, 0)])
-def test_metal1_wide_line(tmp_path, capsys, side, space, count):
-    shapes, middle = pair(METAL1, 0.31, 5.0, space, 0.2, side)
-    path = write(tmp_path / "m1.gds", shapes)
-    result, out, err = run(wide_metal, capsys, path)
-    assert result == (1 if count else 0), out + err
-    found = figures(out)
-    assert found["wide_metal_violations"] == str(count)
-    # margin = space - 0.22
-    assert found["wide_metal_space_um.Metal1"] == (
-        f"{space:.3f} rule M1.e 0.220 margin {space - 0.22:.3f} at {place(middle)}")
+@pytest.mark.parametrize("below, count", [(0.01, 1), (0.0, 0)])
+def test_wide_line_space(tmp_path, capsys, metal, name, width, rule, label, side, below, count):
+    space = round(rule - below, 3)
+    shapes, middle = pair(metal, width, 5.0, space, 0.2, side)
+    found = measured(tmp_path, capsys, shapes, count)
+    assert found[f"wide_metal_space_um.{name}"] == (
+        f"{space:.3f} rule {label} {rule:.3f} margin {space - rule:.3f} at {place(middle)}")
     if count:
-        assert found["wide_metal_violation"] == f"M1.e {space:.3f} below 0.220 at {place(middle)}"
+        assert found["wide_metal_violation"] == f"{label} {space:.3f} below {rule:.3f} at {place(middle)}"
 
 
 # A 0.30 um line is not wider than 0.3 um, so 0.21 um beside it is no
@@ -200,28 +212,9 @@ def test_metal1_parallel_run(tmp_path, capsys, short, run_length, count):
         shapes, _ = pair(METAL1, 0.31, 5.0, 0.21, 0.2, run=run_length)
     else:
         shapes, _ = pair(METAL1, 0.31, run_length, 0.21, 0.2, run=5.0)
-    path = write(tmp_path / "run.gds", shapes)
-    result, out, err = run(wide_metal, capsys, path)
-    assert result == (1 if count else 0), out + err
-    found = figures(out)
-    assert found["wide_metal_violations"] == str(count)
+    found = measured(tmp_path, capsys, shapes, count)
     if not count:
         assert found["wide_metal_space_um.Metal1"].startswith("none (no neighbour within 2.4 um")
-
-
-# 0.40 um is wide on Metal3 (above 0.39 um), so 0.24 um holds.
-@pytest.mark.parametrize("side", sorted(SIDES))
-@pytest.mark.parametrize("space, count", [(0.23, 1), (0.24, 0)])
-def test_metal3_wide_line(tmp_path, capsys, side, space, count):
-    shapes, middle = pair(METAL3, 0.40, 5.0, space, 0.2, side)
-    path = write(tmp_path / "m3.gds", shapes)
-    result, out, err = run(wide_metal, capsys, path)
-    assert result == (1 if count else 0), out + err
-    found = figures(out)
-    assert found["wide_metal_violations"] == str(count)
-    # margin = space - 0.24
-    assert found["wide_metal_space_um.Metal3"] == (
-        f"{space:.3f} rule M3.e 0.240 margin {space - 0.24:.3f} at {place(middle)}")
 
 
 # A 10.01 um line over a 10.01 um run needs 0.6 um on every lower metal;
@@ -231,11 +224,7 @@ def test_metal3_wide_line(tmp_path, capsys, side, space, count):
 @pytest.mark.parametrize("space, count", [(0.59, 1), (0.60, 0)])
 def test_ten_micron_rule(tmp_path, capsys, level, metal, side, space, count):
     shapes, middle = pair(metal, 10.01, 12.0, space, 0.3, side, run=10.01)
-    path = write(tmp_path / "f.gds", shapes)
-    result, out, err = run(wide_metal, capsys, path)
-    assert result == (1 if count else 0), out + err
-    found = figures(out)
-    assert found["wide_metal_violations"] == str(count)
+    found = measured(tmp_path, capsys, shapes, count)
     # margin = space - 0.6
     assert found[f"wide_metal_space_um.Metal{level}"] == (
         f"{space:.3f} rule M{level}.f 0.600 margin {space - 0.6:.3f} at {place(middle)}")
@@ -246,11 +235,7 @@ def test_ten_micron_rule(tmp_path, capsys, level, metal, side, space, count):
 @pytest.mark.parametrize("space, count", [(4.99, 1), (5.0, 0)])
 def test_topmetal2_wide_line(tmp_path, capsys, side, space, count):
     shapes, middle = pair(TOPMETAL2, 5.01, 50.1, space, 2.0, side)
-    path = write(tmp_path / "tm2.gds", shapes)
-    result, out, err = run(wide_metal, capsys, path)
-    assert result == (1 if count else 0), out + err
-    found = figures(out)
-    assert found["wide_metal_violations"] == str(count)
+    found = measured(tmp_path, capsys, shapes, count)
     # margin = space - 5.0
     assert found["wide_metal_space_um.TopMetal2"] == (
         f"{space:.3f} rule TM2.bR 5.000 margin {space - 5.0:.3f} at {place(middle)}")

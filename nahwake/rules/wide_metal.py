@@ -100,7 +100,7 @@ def ranking(space):
 
 
 def check_metal(cell, metal):
-    """Lines of one layer and its violations, worst first."""
+    """Lines of one layer and its measured spaces, least margin first."""
     dbu = cell.layout().dbu
     label = f"wide_metal_space_um.{metal.name}"
     shapes = region(cell, metal.pair)
@@ -127,7 +127,7 @@ def check_metal(cell, metal):
     least = found[0]
     lines = [f"{label} = {um_text(least.distance, dbu)} rule {least.rule.name} {least.rule.space:.3f} "
              f"margin {um_text(least.margin, dbu)} at {place_text(least.place, dbu)}"]
-    return lines, [space for space in found if space.margin < 0]
+    return lines, found
 
 
 # ---------------------------------------------------------------------------
@@ -137,9 +137,9 @@ def check(cell):
     dbu = cell.layout().dbu
     lines, violations = [], []
     for metal in METALS:
-        metal_lines, metal_violations = check_metal(cell, metal)
+        metal_lines, found = check_metal(cell, metal)
         lines.extend(metal_lines)
-        violations.extend(metal_violations)
+        violations.extend(space for space in found if space.margin < 0)
     for space in violations:
         lines.append(f"wide_metal_violation = {space.rule.name} {um_text(space.distance, dbu)} "
                      f"below {space.rule.space:.3f} at {place_text(space.place, dbu)}")

@@ -1,5 +1,5 @@
 .. ===========================================================================
-..  rules.rst              LU.b and wide-metal checks on the layouts
+..  rule_checks.rst        LU.b and wide-metal checks on the layouts
 .. ===========================================================================
 
 ===================
@@ -201,3 +201,120 @@ M2.e, and this check reports M2.e.
 The 1 nm gap that the kit's deck cuts around DigiSub is not removed from
 the substrate, and a tie needs no contact, as in the deck. TopMetal1 has no
 wide-line rule in the kit and is not checked.
+
+6. Every drawn cell
+===================
+
+``make rules`` runs both checks on the GDS of every cell that
+``signoff/ldo.toml`` lists, with ``python3 -m nahwake.rules.cells
+signoff/ldo.toml``, and CI runs it after the layouts. It prints a line for
+each cell and layer, then ``lu_b_um`` (the worst over the cells with N+
+area outside NWell), ``wide_metal_violations`` (the count over every cell)
+and ``wide_metal_margin_um`` (the least margin). It exits with 1 and the
+line ``rules: LU.b fails`` or ``rules: wide-metal spacing fails`` when a
+rule is broken, and with 2 when a layout is missing or no cell has N+ area.
+A signoff command bench cannot carry these rows, because signoff takes no
+figure from a command that does not read the extracted netlist.
+
+The figures below come from ``make rules`` on the commit that adds it to
+CI. Spaces are in um, with the margin to the rule in parentheses, and a
+dash stands for a layer with no wide line, or no neighbour within 2.4 um
+of one over a qualifying run. No cell has TopMetal2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 13 13 13 13 14
+
+   * - Cell
+     - LU.b (um)
+     - Metal1
+     - Metal2
+     - Metal3
+     - Metal4
+     - Metal5
+   * - ldo
+     - 8.905
+     - 0.780 (0.560)
+     - 0.300 (0.060)
+     - 0.500 (0.260)
+     - 0.410 (0.170)
+     - 0.600 (0.360)
+   * - cgm_bias
+     - 3.930
+     - 0.780 (0.560)
+     - \-
+     - \-
+     - \-
+     - \-
+   * - error_amp
+     - 8.905
+     - \-
+     - \-
+     - \-
+     - \-
+     - \-
+   * - gate_boost
+     - 8.155
+     - \-
+     - \-
+     - \-
+     - \-
+     - \-
+   * - pass_device
+     - no N+
+     - \-
+     - 0.300 (0.060)
+     - \-
+     - \-
+     - \-
+   * - divider
+     - no N+
+     - 0.780 (0.560)
+     - \-
+     - \-
+     - \-
+     - \-
+   * - ccomp
+     - no N+
+     - 0.820 (0.600)
+     - \-
+     - \-
+     - \-
+     - \-
+   * - cload
+     - no N+
+     - \-
+     - \-
+     - \-
+     - \-
+     - \-
+   * - prim_nmos_max
+     - 19.328
+     - \-
+     - \-
+     - \-
+     - \-
+     - \-
+   * - prim_nmos_min
+     - 1.872
+     - \-
+     - \-
+     - \-
+     - \-
+     - \-
+
+The other primitive samples (prim_pmos, prim_rppd and prim_cmim, each at
+its smallest and largest size) have no N+ area outside NWell and no wide
+line with a neighbour. The worst LU.b distance is the largest NMOS sample's,
+0.67 um inside the limit, because its only tie lies at one end of the
+device. The least wide-metal margin is 0.06 um, between the Metal2 straps
+of pass_device, in the cell and in ldo. The whole run takes about 0.3 s.
+
+Two faults of ``signoff/ldo.toml`` plant a layout bug in a copy of the
+project, rebuild the cell's GDS and ldo's, and must make ``python3 -m
+nahwake.rules.cells signoff/ldo.toml`` fail. ``lu_b_tie_away`` moves
+cgm_bias's substrate-tie strip 25 um down (28.930 um in cgm_bias), and
+``wide_metal_straps`` draws pass_device's Metal2 straps 0.2 um apart (two
+M2.e violations in pass_device and two in ldo). Both were caught in
+``signoff run signoff/ldo.toml --only faults`` on the same commit, which
+took 3 s.

@@ -11,9 +11,9 @@ Two commands do all set-up on a fresh machine, from the root of a clone.
 | `make` | installs the Python packages, builds the gm/ID tables, sizes the cells, writes schematics, layouts and testbench netlists, and runs `signoff run signoff/ldo.toml` |
 | `make test` | installs the Python packages and runs the tests (`python3 -m pytest -q tests`) |
 
-The build steps can also be run one at a time, in the order `make tables`, `make sram-rail`, `make sizes`, `make schematics`, `make transient`, `make layouts` and `make benches`. `make sizes` needs the SRAM rail report, because the idle array joins the loop cases, and `make transient` runs the tool's time-domain model of the load step, the release and the wake at every corner into `build/sizes/ldo_transient.txt`. `make benches` writes the bias testbench from the sizes of `cgm_bias` and the regulator's dc, stb, stb_retention, stb_array, stb_retention_array, psrr, load_step, enable and mode_change testbenches from the ports of `ldo`, and netlists the committed ones into `build/benches`. `make sram-array` netlists the 16x16 array of `bitcell8t` into `build/sram/xschem`, and `make sram-rail` writes the SRAM rail model of every corner into `build/sram` (about 2 minutes on 3 cores), with the standby bench model that the stb_array, stb_retention_array and mode_change decks read at every corner and the wake bench model that the enable deck reads. `make layouts` draws every cell from its sizes file into `build/gds`, the regulator's cells and then `ldo` itself, with the primitive samples. `make sram-array` and `make sram-rail` run as parts of `make`; `make sram-cost`, `make tables-accuracy` and `make schematic-rows` do not. `make schematic-rows` runs every bench of the regulator on the schematic of `ldo` with `signoff sim --schematic`, at every corner and sample, into `build/schematic_rows`, beside the rows that `signoff run` measures on the extracted netlist.
+The build steps can also be run one at a time, in the order `make tables`, `make sram-rail`, `make sizes`, `make schematics`, `make transient`, `make layouts`, `make rules` and `make benches`. `make sizes` needs the SRAM rail report, because the idle array joins the loop cases, and `make transient` runs the tool's time-domain model of the load step, the release and the wake at every corner into `build/sizes/ldo_transient.txt`. `make benches` writes the bias testbench from the sizes of `cgm_bias` and the regulator's dc, stb, stb_retention, stb_array, stb_retention_array, psrr, load_step, enable and mode_change testbenches from the ports of `ldo`, and netlists the committed ones into `build/benches`. `make sram-array` netlists the 16x16 array of `bitcell8t` into `build/sram/xschem`, and `make sram-rail` writes the SRAM rail model of every corner into `build/sram` (about 2 minutes on 3 cores), with the standby bench model that the stb_array, stb_retention_array and mode_change decks read at every corner and the wake bench model that the enable deck reads. `make layouts` draws every cell from its sizes file into `build/gds`, the regulator's cells and then `ldo` itself, with the primitive samples. `make rules` measures LU.b and the wide-metal spaces on the GDS of every cell that `signoff/ldo.toml` lists, with the project's own klayout.db checks, and fails on a violation. `make sram-array` and `make sram-rail` run as parts of `make`; `make sram-cost`, `make tables-accuracy` and `make schematic-rows` do not. `make schematic-rows` runs every bench of the regulator on the schematic of `ldo` with `signoff sim --schematic`, at every corner and sample, into `build/schematic_rows`, beside the rows that `signoff run` measures on the extracted netlist.
 
-CI runs `bash .ci/run`, which builds the same parts one by one, runs `make test` and `signoff run signoff/ldo.toml`, and prints `signoff/pending`.
+CI runs `bash .ci/run`, which builds the same parts one by one (`make rules` among them), runs `make test` and `signoff run signoff/ldo.toml`, and prints `signoff/pending`.
 
 ## 2. Tools
 
