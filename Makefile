@@ -16,7 +16,7 @@ SIZES_FILES     = $(foreach cell,$(CELLS),$(BUILD)/sizes/$(cell).json)
 REGULATOR_SIZES = $(foreach cell,$(REGULATOR_CELLS),$(BUILD)/sizes/$(cell).json)
 NETLISTS        = $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).spice)
 
-.PHONY: all setup tables tables-accuracy sizes schematics transient layouts rules benches sram-cell sram-array sram-rail sram-cost signoff schematic-rows test xschem clean
+.PHONY: all setup tables tables-accuracy sizes schematics transient layouts rules benches sram-cell sram-array sram-rail sram-cost accuracy accuracy-one signoff schematic-rows test xschem clean
 
 all: signoff
 
@@ -160,6 +160,23 @@ $(BUILD)/benches/%.spice: benches/%.sch $(foreach cell,$(CELLS),xschem/$(cell).s
 xschem: schematics $(BUILD)/benches/bias.sch $(foreach bench,$(LDO_BENCHES),$(BUILD)/benches/$(bench).sch)
 	cp $(foreach cell,$(CELLS),$(BUILD)/xschem/$(cell).sch $(BUILD)/xschem/$(cell).sym) xschem/
 	cp $(BUILD)/benches/bias.sch $(foreach bench,$(LDO_BENCHES),$(BUILD)/benches/$(bench).sch) benches/
+
+# ---------------------------------------------------------------------------
+#  Prediction study
+# ---------------------------------------------------------------------------
+# Every variant of designs/accuracy.toml is sized, netlisted and simulated
+# in its own folder; the report and the pending rows are rewritten only
+# when every figure of every variant stands. accuracy-one runs the first
+# variant alone and writes neither.
+
+ACCURACY = $(PYTHON) -m benches.accuracy designs/ldo.toml designs/accuracy.toml $(BUILD)/tables \
+           $(SRAM)/sram_rail_report.json $(BUILD)/accuracy --jobs $(JOBS)
+
+accuracy: $(BUILD)/tables/.done $(SRAM)/sram_rail_report.json
+	$(ACCURACY) --doc doc/accuracy.rst --pending signoff/pending
+
+accuracy-one: $(BUILD)/tables/.done $(SRAM)/sram_rail_report.json
+	$(ACCURACY) --variant main
 
 # ---------------------------------------------------------------------------
 #  Sign-off and tests
