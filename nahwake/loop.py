@@ -33,7 +33,8 @@ GATE, OUT, TAP, JUNCTION = 0, 1, 2, 3
 #  Parameters
 # ---------------------------------------------------------------------------
 
-POSITIVE = ("gma", "roa", "gm1", "rl", "r1", "r2")
+POSITIVE  = ("gma", "roa", "gm1", "rl", "r1", "r2", "fold_pole_hz", "mirror_pole_hz")
+UNBOUNDED = ("rl", "fold_pole_hz", "mirror_pole_hz")
 
 
 @dataclass(frozen=True)
@@ -42,7 +43,9 @@ class LoopParams:
 
     c1 is the gate node's capacitance to ground without Cgs1. rl may be
     math.inf for no external load. amp_supply_gain is the fraction of a VDD
-    ripple seen at the amplifier output with its input held.
+    ripple seen at the amplifier output with its input held. fold_pole_hz
+    and mirror_pole_hz are the amplifier's own poles at the fold node and
+    at the mirror's diode; math.inf leaves either out.
     """
     gma:  float = None
     roa:  float = None
@@ -60,6 +63,8 @@ class LoopParams:
     ctap: float = None
     cff:  float = 0.0
     amp_supply_gain: float = 0.0
+    fold_pole_hz:   float = math.inf
+    mirror_pole_hz: float = math.inf
 
     def __post_init__(self):
         for field in fields(self):
@@ -69,7 +74,7 @@ class LoopParams:
             if isinstance(value, bool) or not isinstance(value, numbers.Real):
                 raise LoopError(f"loop parameter {field.name} must be a number, not {value!r}")
             value = float(value)
-            if math.isnan(value) or (math.isinf(value) and field.name != "rl"):
+            if math.isnan(value) or (math.isinf(value) and field.name not in UNBOUNDED):
                 raise LoopError(f"loop parameter {field.name} is {value}, not a finite value")
             if value < 0:
                 raise LoopError(f"loop parameter {field.name} = {value:g} is negative")
@@ -236,9 +241,20 @@ def _frequencies(freqs):
     return values
 
 
-def _solve(g, c, freqs, source):
+def amplifier_response(p, s):
+    """Gma(s) / Gma: the fold node's pole on both halves of the signal, and
+    the mirror's pole on the half that crosses it, which leaves a zero at
+    twice the mirror's pole."""
+    fold = 1.0 / (1.0 + s / (2.0 * math.pi * p.fold_pole_hz))
+    mirror = 2.0 * math.pi * p.mirror_pole_hz
+    return fold * (1.0 + s / (2.0 * mirror)) / (1.0 + s / mirror)
+
+
+def _solve(g, c, freqs, source, coupling=None):
     s = 2j * math.pi * freqs.reshape(-1)
     matrices = g[None, :, :] + s[:, None, None] * c[None, :, :]
+    if coupling is not None:
+        matrices = matrices + coupling(s)
     sources = source(s)
     return np.linalg.solve(matrices, sources[:, :, None])[:, :, 0]
 
@@ -254,7 +270,7 @@ def loop_gain(p, freqs):
 
     def source(s):
         current = np.zeros((s.size, g.shape[0]), dtype=complex)
-        current[:, GATE] = p.gma
+        current[:, GATE] = p.gma * amplifier_response(p, s)
         return current
 
     gain = -_solve(g, c, values, source)[:, TAP]
@@ -346,8 +362,11 @@ def supply_gain(p, freqs):
     """
     g, c = network(p)
     values = _frequencies(freqs)
-    g = g.copy()
-    g[GATE, TAP] -= p.gma
+
+    def coupling(s):
+        term = np.zeros((s.size, *g.shape), dtype=complex)
+        term[:, GATE, TAP] = -p.gma * amplifier_response(p, s)
+        return term
 
     def source(s):
         current = np.zeros((s.size, g.shape[0]), dtype=complex)
@@ -355,7 +374,7 @@ def supply_gain(p, freqs):
         current[:, OUT] = p.gm1 + p.gds1
         return current
 
-    gain = _solve(g, c, values, source)[:, OUT]
+    gain = _solve(g, c, values, source, coupling)[:, OUT]
     if values.ndim == 0:
         return complex(gain[0])
     return gain.reshape(values.shape)

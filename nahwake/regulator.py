@@ -158,6 +158,17 @@ class Amplifier:
     replica_p:   Mos
     targets:     dict = field(default_factory=dict)
 
+    # The pair and the mirror are drawn as units of narrower fingers, whose
+    # current per micrometre differs from the sized finger's (by about 10%
+    # in the pair's gm), so every operating point is taken on the drawn units.
+    @property
+    def pair_drawn(self):
+        return drawn(self.pair, "pair")
+
+    @property
+    def mirror_drawn(self):
+        return drawn(self.mirror_n, "mirror")
+
 
 def size_amplifier(design, tt, bias_report):
     amp = design["amplifier"]
@@ -252,16 +263,16 @@ def amplifier_state(amp, state, vdd, vref, supply):
     # Bias lines
     vbt = vgs_for(n, amp.unit_tail, unit, None)
     vsg1 = device(p, source_p).vgs_for(fold + half, 0.2)
-    vgs_mirror = vgs_for(n, amp.mirror_n, fold, 0.2)
+    vgs_mirror = vgs_for(n, amp.mirror_drawn, fold, 0.2)
     vds1, vbnc = cascode_drop(n, amp.cascode_n, amp.replica_n, amp.rail_n, amp.rail_n_count, fold, unit)
     vgs_cn = vbnc - vds1
     vsd1, vsg_bias = cascode_drop(p, amp.cascode_p, amp.replica_p, amp.rail_p, amp.rail_p_count, fold, unit)
     vbpc = vdd - vsg_bias
     vsg_cp = vsg_bias - vsd1
 
-    # Input pair and tail
-    vs_pair = brentq(lambda x: vref - vgs_for(n, amp.pair, half, 0.4, x) - x, 1e-3, vref - 0.05)
+    # Input pair and tail, the pair at its own drain voltage
     vfold = vdd - vsd1
+    vs_pair = brentq(lambda x: vref - vgs_for(n, amp.pair_drawn, half, vfold - x, x) - x, 1e-3, vref - 0.05)
 
     out_low = vds1 + vdss(n, amp.cascode_n, vgs_cn, 0.3, vds1)
     out_high = vdd - vsd1 - vdss(p, amp.cascode_p, vsg_cp, 0.3, vsd1)
@@ -271,13 +282,13 @@ def amplifier_state(amp, state, vdd, vref, supply):
     middle = (out_low + out_high) / 2
     margins = {
         "tail":             vs_pair - vdss(n, tail, vbt, vs_pair),
-        "pair":             (vfold - vs_pair) - vdss(n, amp.pair, vref - vs_pair, vfold - vs_pair, vs_pair),
+        "pair":             (vfold - vs_pair) - vdss(n, amp.pair_drawn, vref - vs_pair, vfold - vs_pair, vs_pair),
         "source":           vsd1 - vdss(p, source_p, vsg1, vsd1),
         "cascode_p_diode":  (vdd - vsd1 - vgs_mirror) - vdss(p, amp.cascode_p, vsg_cp, vdd - vsd1 - vgs_mirror, vsd1),
         "cascode_p_out":    (vdd - vsd1 - middle) - vdss(p, amp.cascode_p, vsg_cp, vdd - vsd1 - middle, vsd1),
         "cascode_n_diode":  (vgs_mirror - vds1) - vdss(n, amp.cascode_n, vgs_cn, vgs_mirror - vds1, vds1),
         "cascode_n_out":    (middle - vds1) - vdss(n, amp.cascode_n, vgs_cn, middle - vds1, vds1),
-        "mirror":           vds1 - vdss(n, amp.mirror_n, vgs_mirror, vds1),
+        "mirror":           vds1 - vdss(n, amp.mirror_drawn, vgs_mirror, vds1),
     }
     return {"vref": vref, "unit_a": unit, "half_a": half, "fold_a": fold, "vbt": vbt, "vbnc": vbnc, "vbpc": vbpc,
             "vds_mirror": vds1, "vsd_source": vsd1, "vs_pair": vs_pair, "vfold": vfold,
@@ -285,35 +296,99 @@ def amplifier_state(amp, state, vdd, vref, supply):
             "vgs_cn": vgs_cn, "vsg_cp": vsg_cp, "vgs_mirror": vgs_mirror, "vsg_source": vsg1}
 
 
+def _g(table, size, quantity, vgs, vds, vsb=0.0):
+    vsb = min(max(vsb, 0.0), float(table.axes["vsb"][-1]))
+    return table.total(quantity, size.w, size.ng, size.l, vgs, max(vds, 1e-3), vsb)
+
+
+def output_branches(amp, state, vdd, op, out):
+    """Fold node and the mirror's drain with the output at out, where each
+    cascode carries what the device under it passes. Near a rail the
+    cascode leaves saturation, and its source follows the output and takes
+    the device under it along. Returns the PMOS cascode's VSG, VSD and VSB
+    and the NMOS cascode's VGS, VDS and VSB."""
+    n, p = state.nmos, state.pmos
+    source_p = Mos(amp.unit_p.w, amp.unit_p.ng * amp.source_units, amp.unit_p.l)
+    vbpc, vbnc, vgs_mirror, half = op["vbpc"], op["vbnc"], op["vgs_mirror"], op["half_a"]
+
+    def top(v_fold):
+        through = _g(p, source_p, "id", op["vsg_source"], vdd - v_fold) - half
+        return _g(p, amp.cascode_p, "id", v_fold - vbpc, v_fold - out, vdd - v_fold) - through
+
+    def bottom(v_drain):
+        below = _g(n, amp.mirror_drawn, "id", vgs_mirror, v_drain)
+        return _g(n, amp.cascode_n, "id", vbnc - v_drain, out - v_drain, v_drain) - below
+
+    v_fold = _node(top, max(out, vbpc) + 1e-4, vdd - 1e-4, vdd - op["vsd_source"])
+    v_drain = _node(bottom, 1e-4, min(out, vbnc) - 1e-4, op["vds_mirror"])
+    return (v_fold - vbpc, v_fold - out, vdd - v_fold), (vbnc - v_drain, out - v_drain, v_drain)
+
+
 def output_resistance(amp, state, vdd, op, out):
     """Gma and Roa of the folded cascode with its output at out."""
     n, p = state.nmos, state.pmos
-    fold, half = op["fold_a"], op["half_a"]
     source_p = Mos(amp.unit_p.w, amp.unit_p.ng * amp.source_units, amp.unit_p.l)
-    vsd1, vds1 = op["vsd_source"], op["vds_mirror"]
-
-    def g(table, size, quantity, vgs, vds, vsb=0.0):
-        return table.total(quantity, size.w, size.ng, size.l, vgs, max(vds, 1e-3), vsb)
+    g = _g
+    (vsg_cp, vsd_c, vsd1), (vgs_cn, vds_c, vds1) = output_branches(amp, state, vdd, op, out)
+    vgs_mirror = op["vgs_mirror"]
 
     vgs_pair, vds_pair = op["vref"] - op["vs_pair"], op["vfold"] - op["vs_pair"]
-    gma = g(n, amp.pair, "gm", vgs_pair, vds_pair, op["vs_pair"])
-    ro_pair = 1 / g(n, amp.pair, "gds", vgs_pair, vds_pair, op["vs_pair"])
+    gma = g(n, amp.pair_drawn, "gm", vgs_pair, vds_pair, op["vs_pair"])
+    ro_pair = 1 / g(n, amp.pair_drawn, "gds", vgs_pair, vds_pair, op["vs_pair"])
     ro_source = 1 / g(p, source_p, "gds", op["vsg_source"], vsd1)
     r_fold = ro_pair * ro_source / (ro_pair + ro_source)
-    vsd_c = vdd - vsd1 - out
-    gm_cp = g(p, amp.cascode_p, "gm", op["vsg_cp"], vsd_c, vsd1) + g(p, amp.cascode_p, "gmb", op["vsg_cp"], vsd_c, vsd1)
-    ro_cp = 1 / g(p, amp.cascode_p, "gds", op["vsg_cp"], vsd_c, vsd1)
+    gm_cp = g(p, amp.cascode_p, "gm", vsg_cp, vsd_c, vsd1) + g(p, amp.cascode_p, "gmb", vsg_cp, vsd_c, vsd1)
+    ro_cp = 1 / g(p, amp.cascode_p, "gds", vsg_cp, vsd_c, vsd1)
     r_p = ro_cp + r_fold + gm_cp * ro_cp * r_fold
-    vds_c = out - vds1
-    gm_cn = g(n, amp.cascode_n, "gm", op["vgs_cn"], vds_c, vds1) + g(n, amp.cascode_n, "gmb", op["vgs_cn"], vds_c, vds1)
-    ro_cn = 1 / g(n, amp.cascode_n, "gds", op["vgs_cn"], vds_c, vds1)
-    ro_mirror = 1 / g(n, amp.mirror_n, "gds", op["vgs_mirror"], vds1)
+    gm_cn = g(n, amp.cascode_n, "gm", vgs_cn, vds_c, vds1) + g(n, amp.cascode_n, "gmb", vgs_cn, vds_c, vds1)
+    ro_cn = 1 / g(n, amp.cascode_n, "gds", vgs_cn, vds_c, vds1)
+    ro_mirror = 1 / g(n, amp.mirror_drawn, "gds", vgs_mirror, vds1)
     r_n = ro_cn + ro_mirror + gm_cn * ro_cn * ro_mirror
-    c_out = sum(table.total(q, size.w, size.ng, size.l, vgs, max(vds, 1e-3), vsb)
-                for table, size, vgs, vds, vsb in ((p, amp.cascode_p, op["vsg_cp"], vsd_c, vsd1),
-                                                   (n, amp.cascode_n, op["vgs_cn"], vds_c, vds1))
+    c_out = sum(abs(g(table, size, q, vgs, vds, vsb))
+                for table, size, vgs, vds, vsb in ((p, amp.cascode_p, vsg_cp, vsd_c, vsd1),
+                                                   (n, amp.cascode_n, vgs_cn, vds_c, vds1))
                 for q in ("cjd", "cgdol"))
     return gma, r_p * r_n / (r_p + r_n), r_n / (r_p + r_n), c_out
+
+
+def _node(error, low, high, nominal):
+    """The root of error between low and high; where the bracket holds no
+    sign change the node stays at nominal, its value with every device
+    saturated."""
+    if high <= low:
+        return nominal
+    at_low, at_high = error(low), error(high)
+    if at_low * at_high > 0:
+        return nominal
+    return brentq(error, low, high, xtol=1e-7)
+
+
+def amplifier_poles(amp, state, vdd, op, out):
+    """Poles of the fold node, where the PMOS cascode's source takes the
+    pair's current, and of the mirror's diode, which half of the signal
+    crosses, in Hz."""
+    n, p = state.nmos, state.pmos
+    source_p = Mos(amp.unit_p.w, amp.unit_p.ng * amp.source_units, amp.unit_p.l)
+    vsd1, vds1 = op["vsd_source"], op["vds_mirror"]
+    vgs_pair, vds_pair = op["vref"] - op["vs_pair"], op["vfold"] - op["vs_pair"]
+    (vsg_c, vsd_c, vsb_c), _ = output_branches(amp, state, vdd, op, out)
+    vsd_diode = vdd - vsd1 - op["vgs_mirror"]
+
+    def total(table, size, quantities, vgs, vds, vsb=0.0):
+        return sum(abs(_g(table, size, q, vgs, vds, vsb)) for q in quantities)
+
+    # Fold node, with the output cascode's own operating point
+    g_fold = total(p, amp.cascode_p, ("gm", "gmb", "gds"), vsg_c, vsd_c, vsb_c)
+    c_fold = (total(n, amp.pair_drawn, ("cjd", "cgdol"), vgs_pair, vds_pair, op["vs_pair"])
+              + total(p, source_p, ("cjd", "cgdol"), op["vsg_source"], vsb_c)
+              + total(p, amp.cascode_p, ("cgs", "cgsol", "cjs"), vsg_c, vsd_c, vsb_c))
+
+    # Mirror diode, with both mirror gates on it
+    g_diode = total(n, amp.mirror_drawn, ("gm",), op["vgs_mirror"], vds1)
+    c_diode = (2 * total(n, amp.mirror_drawn, ("cgg", "cgsol", "cgdol"), op["vgs_mirror"], vds1)
+               + total(p, amp.cascode_p, ("cjd", "cgdol"), op["vsg_cp"], vsd_diode, vsd1)
+               + total(n, amp.cascode_n, ("cjd", "cgdol"), op["vgs_cn"], op["vgs_mirror"] - vds1, vds1))
+    return g_fold / (2 * math.pi * c_fold), g_diode / (2 * math.pi * c_diode)
 
 
 # ---------------------------------------------------------------------------
@@ -518,18 +593,25 @@ def loop_case(design, state, amp, size, divider, vdd, vout, iload, cc, cl_units,
         return abs(table.total(quantity, mos.w, mos.ng, mos.l, vgs, vds, vsb))
 
     gma, roa, supply_gain, c_out = output_resistance(amp, state, vdd, op, gate)
-    pair_cap = sum(total(q, state.nmos, amp.pair, vref - op["vs_pair"], op["vfold"] - op["vs_pair"], op["vs_pair"])
+    fold_pole, mirror_pole = amplifier_poles(amp, state, vdd, op, gate)
+    pair_cap = sum(total(q, state.nmos, amp.pair_drawn, vref - op["vs_pair"], op["vfold"] - op["vs_pair"], op["vs_pair"])
                    for q in ("cgg", "cgsol", "cgdol"))
-    # The boost's Cdet ties VOUT to the low-impedance detector diode.
+    # The boost's Cdet is taken whole on VOUT, although the detector diode
+    # behind it (1/gm near 90 kOhm) takes it off VOUT above a few MHz.
     side = design["loop"]["cc_unit_um"]
     detector = design["boost"]["cdet_units"] * cmim_capacitance(side, side, state.name)
     cl = cl_units * cmim_capacitance(design["loop"]["cl_unit_um"], design["loop"]["cl_unit_um"], state.name)
     cl += array_c + detector
+
+    # The load is a current sink, as the benches' ILOAD and the SRAM's
+    # standby current are, so it adds no conductance to VOUT. Taking it as
+    # vout / load put L(0) 3 dB low at 10 uA and 1 mA.
     params = loop.LoopParams(
         gma=gma, roa=roa, c1=c_out + WIRE_F, cgs1=total("cgs") + total("cgsol"),
         cgd1=total("cgd") + total("cgdol"), gm1=total("gm"), gds1=total("gds"),
-        rl=math.inf if load == 0 else vout / load, cl=cl, cc=cc, rz=rz_ohm * state.r_factor,
-        r1=r_unit, r2=2 * r_unit, ctap=pair_cap + WIRE_F, cff=0.0, amp_supply_gain=supply_gain)
+        rl=math.inf, cl=cl, cc=cc, rz=rz_ohm * state.r_factor,
+        r1=r_unit, r2=2 * r_unit, ctap=pair_cap + WIRE_F, cff=0.0, amp_supply_gain=supply_gain,
+        fold_pole_hz=fold_pole, mirror_pole_hz=mirror_pole)
     return params, {"gate": gate, "op": op}
 
 
@@ -752,6 +834,14 @@ def split(size, fingers, count):
     if abs(width / 0.005 - round(width / 0.005)) > 1e-6:
         raise RegulatorError(f"a {size.w} um finger does not split into {count} units on the 5 nm grid")
     return Mos(round(width, 4), fingers, size.l)
+
+
+def drawn(size, role):
+    """A device as drawn by _Cell.units: its units of one side, taken as
+    one device of all their fingers."""
+    count = UNITS_A_SIDE[role]
+    unit = split(size, size.ng, count)
+    return Mos(unit.w, unit.ng * count, size.l)
 
 
 def cells(design, amp, pass_size, divider, cc_units, cl_units, zero, degeneration):

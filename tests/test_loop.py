@@ -257,3 +257,27 @@ def test_bad_frequencies_are_rejected():
     for freqs in (-1.0, [1.0, math.nan], "10k"):
         with pytest.raises(loop.LoopError):
             loop.loop_gain(params(), freqs)
+
+
+# ---------------------------------------------------------------------------
+#  Amplifier's own poles
+# ---------------------------------------------------------------------------
+
+def test_fold_pole_takes_45_degrees_at_its_frequency():
+    plain, folded = params(), params(fold_pole_hz=1e6)
+    ratio = loop.loop_gain(folded, 1e6) / loop.loop_gain(plain, 1e6)
+    assert abs(ratio) == pytest.approx(1 / math.sqrt(2), rel=1e-9)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-45.0, abs=1e-6)
+
+
+def test_mirror_pole_leaves_half_the_signal_far_above_it():
+    plain, mirrored = params(), params(mirror_pole_hz=1e3)
+    ratio = loop.loop_gain(mirrored, 1e9) / loop.loop_gain(plain, 1e9)
+    assert abs(ratio) == pytest.approx(0.5, rel=1e-5)
+    assert loop.loop_gain(mirrored, 0.0) == pytest.approx(loop.loop_gain(plain, 0.0), rel=1e-12)
+
+
+def test_amplifier_poles_reach_the_supply_path():
+    plain, folded = params(), params(fold_pole_hz=1e5, mirror_pole_hz=2e5)
+    assert loop.psrr_db(folded, 1e3) == pytest.approx(loop.psrr_db(plain, 1e3), abs=0.05)
+    assert loop.psrr_db(folded, 1e6) < loop.psrr_db(plain, 1e6)
