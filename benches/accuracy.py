@@ -371,7 +371,7 @@ def pending_rows(comparisons):
         unit = FIGURES[figure][1]
         name = f"{PENDING_KEY}:{variant}:{figure}"
         rows.append(f"{name:<40} missed: {FIGURES[figure][0]} {shown(figure, entry.predicted)} {unit} predicted "
-                    f"against {shown(figure, entry.simulated)} {unit} simulated (ratio {entry.ratio:.2f}) at "
+                    f"against {shown(figure, entry.simulated)} {unit} simulated (ratio {entry.ratio:.3f}) at "
                     f"{entry.case}, {len(misses)} of {len(group)} cases past {LIMIT - 1:.0%}, in make accuracy")
     return rows
 
@@ -463,13 +463,72 @@ def document(study):
         lines += [title, "-" * len(title), "",
                   f"The figures of {name} are listed below.", ""]
         lines += table(group, study["extras"][name]) + [""]
-    lines += ["5. Cost", "=" * 7, "",
+    lines += MODEL_NOTE + ["", "6. Cost", "=" * 7, "",
               f"The last run of ``make accuracy`` took {study['cost']['wall_s']:.0f} s of wall time on "
               f"{study['cost']['jobs']} workers, of which",
               f"{study['cost']['sizing_cpu_s']:.0f} CPU-seconds went to sizing and netlisting and "
               f"{study['cost']['ngspice_cpu_s']:.0f} CPU-seconds to",
-              f"{study['cost']['runs']} ngspice runs.", ""]
-    return "\n".join(lines)
+              f"{study['cost']['runs']} ngspice runs."]
+    return "\n".join(lines) + "\n"
+
+
+# The closing note on the loop model. Its figures come from the runs that
+# it names, not from the current run, so it is kept as text here.
+MODEL_NOTE = """5. Loop model
+=============
+
+The first run of the study, with the loop model as the first drawn design
+was sized, missed L(0) in 28, the low pole in 33 and the second pole in 28
+of the 36 cases. Four changes of the model, none of which moves a size of the
+main design (Cc stays at 11 units), brought these to 12, 12 and 5. The
+worst ratio of each figure over the variants, before and after, is listed
+below.
+
+=========================  ======  =====
+Figure                     Before  After
+=========================  ======  =====
+gm13                       1.00    1.00
+L(0)                       1.76    1.79
+low pole                   1.89    1.84
+second pole                3.90    1.24
+unity-gain frequency       1.16    1.04
+phase margin               1.05    1.05
+=========================  ======  =====
+
+The changes are the following.
+
+* The load is a current sink, as ILOAD of the testbenches and the SRAM's
+  standby current are, so R'L is the divider in parallel with 1/gds1. Taken
+  as VOUT over the load current, it put L(0) 3.4 dB low at tt_27 and 10 uA
+  (77.3 dB against 80.6 dB) and the low pole high by the same ratio.
+* The input pair and the NMOS mirror are evaluated on their drawn units
+  (fingers of 2.05 um and 0.915 um, not 4.1 um and 1.83 um), and the pair at
+  its own drain voltage. Gma at tt_27 fell from 49.2 uS to 42.8 uS, against
+  44.3 uS in the operating point of the schematic.
+* The fold node's pole and the mirror diode's pole (81 MHz and 64 MHz at
+  tt_27) shape Gma. Without them the fit put the second pole at 1 mA at
+  34.6 MHz against 10.3 MHz simulated, because the simulated loop gain
+  loses 20 degrees more phase near 20 MHz; with them it is 10.1 MHz.
+* The fold node and the mirror's drain are solved where each cascode
+  carries the current of the device under it, so that near a rail the
+  cascode leaves saturation and the device under it follows.
+
+The remaining misses of L(0) and the low pole are the cases at ff_85 with
+no load or the least load, where the pass gate sits near 0.84 V at 1.08 V
+and the output PMOS cascode is out of saturation (VSD of 53 mV in the
+operating point). There VBPC is 30 mV lower than the model's, because the
+VBPC sink, a copy of the tail unit, carries 0.90 uA with its drain at
+0.55 V against the 0.73 uA of its diode at 0.22 V. Taking every copy of the
+bias unit at its own drain voltage predicts these cases within 6%. Cdet is
+taken whole on VOUT, although the detector diode behind it (1/gm near
+90 kOhm) takes it off VOUT above a few MHz, and this sets the second pole
+low at tt_27 with no load and 10 uA (ratios 1.20 and 1.19 in the main
+design). With both changes and the main design's 11 units of Cc held, every
+figure of the main design falls within 20% (worst ratio 1.20, L(0) at ff_85
+with 1 mA). Neither is in the tool, because each changes the drawn design:
+with the bias copies the tool chooses 10 units of Cc for the main design
+(worst phase margin 50.2 degrees, at ff_85, 1.32 V, retention with the
+array), and with Cdet behind the diode's conductance it chooses 9 units.""".splitlines()
 
 
 # ---------------------------------------------------------------------------
@@ -569,7 +628,7 @@ def main(argv):
             pending = update_pending(Path(options.pending).read_text(), pending_rows(comparisons))
     except (StudyError, spice.SpiceError, bench.BenchError, bias_bench.BenchError, loop.LoopError,
             regulator.RegulatorError, bias.BiasError, design_file.DesignError, xschem.XschemError,
-            OSError, KeyError) as error:
+            kit.KitError, OSError, KeyError) as error:
         sys.exit(f"accuracy: {error}")
 
     # Nothing is written until every figure stands

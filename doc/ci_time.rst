@@ -117,8 +117,8 @@ time on both cores.
      - at most 7 CPU-min
    * - gm/ID tables, pytest, prediction study
      - 10
-     - at most 6 CPU-min for tables, sizes and pytest, with no
-       prediction study yet
+     - at most 6 CPU-min for tables, sizes and pytest, and 3.9 for the
+       prediction study (section 8)
    * - startup, readback, faults, layouts of ldo
      - 62
      - about 1 CPU-min for the layouts and the drc, lvs and pex of every
@@ -456,8 +456,10 @@ CPU-minutes for the readback on the schematic cell (28 to 46 with the
 extracted cell), 13 for the start-up toggles, about 12 for the no_startup
 fault's rerun and about 1 for the toggles on the extracted ldo. The
 readback on the schematic cell, the toggles and the fault fit with the
-lower readback figure. The extracted cell and the prediction study do not,
-unless ``make transient`` or the load step gets cheaper first.
+lower readback figure. The extracted cell does not, unless ``make
+transient`` or the load step gets cheaper first. The prediction study,
+measured since at 3.9 CPU-minutes (section 8), takes about a tenth of the
+room that is left.
 
 7. Own rule checks
 ==================
@@ -467,3 +469,16 @@ GDS in about 0.3 s, and the two layout faults, each a patch, a rebuild of
 two GDS and a rerun of the check in a copy of the project, took 3 s
 together in ``signoff run signoff/ldo.toml --only faults`` on the commit
 that adds them to CI. Neither moves the budget of section 6.
+
+8. Prediction study
+===================
+
+``make accuracy`` sizes, netlists and simulates the six variants of
+``designs/accuracy.toml`` (84 ngspice runs of the bias, dc and stb
+testbenches on their schematics). A run with ``JOBS=4``, held with
+``taskset`` to 4 cores, took 87 s of wall time and 3.9 CPU-minutes: 3.4
+for sizing and netlisting, which repeat ``make sizes`` once per variant,
+and 0.5 for the ngspice runs. One variant alone (``make accuracy-one``)
+took 37 s of wall time and 0.7 CPU-minutes. The whole study stays under 5
+CPU-minutes, so CI runs it in full after the benches, at about 2 minutes
+of wall time on 2 cores.
