@@ -468,7 +468,13 @@ room that is left.
 GDS in about 0.3 s, and the two layout faults, each a patch, a rebuild of
 two GDS and a rerun of the check in a copy of the project, took 3 s
 together in ``signoff run signoff/ldo.toml --only faults`` on the commit
-that adds them to CI. Neither moves the budget of section 6.
+that adds them to CI. Neither moves the budget of section 6. The cc_half
+fault rebuilds ccomp and ldo, extracts ldo again and reruns the 30 stb runs
+of phase_margin_corners. The three faults took 36 s together in a whole
+``signoff run signoff/ldo.toml -j 6`` on 6 cores, on the commit that plants
+cc_half, where the faults check takes the clean figures from the run's own
+spec check. Run alone with ``--only faults``, the check first runs the whole
+spec on a clean copy, so it is not a cheap way to try one fault.
 
 8. Prediction study
 ===================

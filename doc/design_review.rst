@@ -93,8 +93,12 @@ step of the order of work that adds its coverage and is marked open.
      - medium
      - Cc is kept at the low end of the band where Cc/2 falls below 45
        degrees, or the fault is listed as a miss.
-     - Covered in part: the tool prints the phase margin with Cc and with
-       Cc/2 at every case. Open, step 6: the cc_half fault.
+     - Covered: the tool prints the phase margin with Cc and with Cc/2 at
+       every case. The cc_half fault of ``signoff/ldo.toml`` draws each unit
+       of ccomp at half its capacitance (7.055 um square in place of 10 um)
+       and extracts ldo again, and phase_margin_corners then falls to 39.6
+       degrees (ff_85, 1.32 V, no load) against 45, in ``signoff run
+       signoff/ldo.toml`` on the commit that plants the fault.
    * - R5
      - The divider tap adds a pole near 20 MHz to 30 MHz at ff_85 and 10 uA,
        leaving 39 to 44 degrees.
@@ -204,8 +208,8 @@ step of the order of work that adds its coverage and is marked open.
        phase margin moves by at most 0.21 degrees (60.55 degrees with the
        boost and 60.34 degrees opened at ff_85), and the low pole by at most
        0.5%, in a run of that test on the commit that added the transient
-       model's settle test.
-       Open, step 6: the cc_half fault.
+       model's settle test. The cc_half fault is caught by
+       phase_margin_corners (R4).
    * - R13
      - A start-up deadline of 1 us passes a bias that makes the settle row
        fail at ss_0.
