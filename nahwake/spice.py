@@ -65,6 +65,12 @@ HARMLESS_PATTERNS = tuple(re.compile(text, re.IGNORECASE) for text in (
 
 STEP_LIMIT = re.compile(r"condition met:\s*stop\s+after", re.IGNORECASE)
 
+# When Newton, gmin and source stepping all fail, ngspice finds the
+# operating point by a 10 us transient. A node slower than that, such as
+# the boost's switch gate on its megohm rest device, is then left
+# unsettled and the figures read from it are wrong, so such a run fails.
+TRANSIENT_OP = re.compile(r"^\s*note:\s+transient op started", re.IGNORECASE | re.MULTILINE)
+
 NUMBER = re.compile(r"[-+]?(\d+\.?\d*|\.\d+)([eE][-+]?\d+)?")
 
 
@@ -224,7 +230,14 @@ def simulate(deck_text, folder, steps, harmless=()):
         raise SpiceError(f"{folder}: ngspice reported {len(errors)} error lines:\n  {listing}")
     if process.returncode != 0:
         raise SpiceError(f"{folder}: ngspice exited with code {process.returncode}")
+    check_settled(text, folder)
     return result
+
+
+def check_settled(text, folder):
+    if TRANSIENT_OP.search(text):
+        raise SpiceError(f"{folder}: the operating point converged only by ngspice's transient fallback, "
+                         "which can leave a slow node unsettled")
 
 
 def run(deck_text, folder, measures, steps):

@@ -534,18 +534,12 @@ def test_probe_deck_keeps_the_boost_nodesets_in_the_netlists_spelling():
     ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", False),
     ("Note: Starting source stepping\nNote: Transient op started\nNote: Transient op finished successfully\n", True),
 ])
-def test_a_probed_run_that_needed_the_transient_fallback_fails(tmp_path, monkeypatch, stderr, fails):
-    def simulate(deck, folder, steps, harmless=()):
-        return spice.Result(Path(folder), "vreg_v = 0.9\niq_ua = 25\nboost_dc_na = 1\n", stderr)
-    monkeypatch.setattr(spice, "simulate", simulate)
-    monkeypatch.setenv("SIGNOFF_HEADER", str(tmp_path / "header.spice"))
-    monkeypatch.setenv("SIGNOFF_NETLIST", str(NETLIST))
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+def test_a_run_that_needed_the_transient_fallback_fails(tmp_path, stderr, fails):
     if fails:
-        with pytest.raises(bench.BenchError, match="transient fallback"):
-            bench.run_probed("dc", BENCHES / "dc.spice")
+        with pytest.raises(spice.SpiceError, match="transient fallback"):
+            spice.check_settled(stderr, tmp_path)
     else:
-        assert bench.run_probed("dc", BENCHES / "dc.spice") == {"vreg_v": 0.9, "iq_ua": 25, "boost_dc_na": 1}
+        spice.check_settled(stderr, tmp_path)
 
 
 # ---------------------------------------------------------------------------
